@@ -1,0 +1,131 @@
+Bias start-up from supply ramps and from en
+.include circuit/bias_core.sp
+.include circuit/vcm_ref.sp
+.include circuit/casc_bias.sp
+
+
+* case timing, set per run by alterparam
+.param t_vdd=10n t_hv=20n t_ramp=10n t_off=1 t_on=2 t_edge=1n
+
+* supplies and enable
+vvdd vdd_source 0 pwl(0 0 {t_vdd} 0 {t_vdd+t_ramp} {vdd})
+rvdd vdd_source vdd 1
+vvddhv vddhv_source 0 pwl(0 0 {t_hv} 0 {t_hv+t_ramp} {vddhv})
+rvddhv vddhv_source vddhv 1
+ven en_source 0 pwl(0 0 {t_vdd} 0 {t_vdd+t_ramp} {vdd} {t_off} {vdd} {t_off+t_edge} 0 {t_on} 0 {t_on+t_edge} {vdd})
+ren en_source en 1k
+
+* bias blocks as on the chip
+xbias vdd vddhv 0 en ivcm icasc bias_core
+vivcm ivcm ivcm_probe 0
+xvcm vdd 0 ivcm_probe vcm vcm_ref
+vicasc icasc_probe icasc 0
+xcasc vddhv 0 icasc_probe vcasc casc_bias
+
+* mixer cascode gates, about 4 mm of hv gate width
+xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400
+
+.control
+set num_threads=1
+save vcasc vcm vivcm#branch vicasc#branch
+set worst = 0
+
+foreach case 1 2 3 4 5
+  if $case = 1
+    set name = fast_vdd_first
+    alterparam t_vdd = 10n
+    alterparam t_hv = 20n
+    alterparam t_ramp = 10n
+    set event = 30e-9
+    set run = ( 0.1n 20.03u 0 5n )
+  end
+  if $case = 2
+    set name = fast_vddhv_first
+    alterparam t_vdd = 20n
+    alterparam t_hv = 10n
+    alterparam t_ramp = 10n
+    set event = 30e-9
+    set run = ( 0.1n 20.03u 0 5n )
+  end
+  if $case = 3
+    set name = slow_vdd_first
+    alterparam t_vdd = 10n
+    alterparam t_hv = 1.00001m
+    alterparam t_ramp = 1m
+    set event = 2.00001e-3
+    set run = ( 10n 2.03001m 0 200n )
+  end
+  if $case = 4
+    set name = slow_vddhv_first
+    alterparam t_vdd = 1.00001m
+    alterparam t_hv = 10n
+    alterparam t_ramp = 1m
+    set event = 2.00001e-3
+    set run = ( 10n 2.03001m 0 200n )
+  end
+  if $case = 5
+    set name = en_toggle
+    alterparam t_vdd = 10n
+    alterparam t_hv = 20n
+    alterparam t_ramp = 10n
+    alterparam t_off = 5u
+    alterparam t_on = 10u
+    set event = 10.001e-6
+    set run = ( 0.1n 30.001u 0 5n )
+  end
+  reset
+  tran $run
+
+  * first sample after which ivcm and vcasc stay within 2 % of their final values
+  let iv = vivcm#branch
+  let ic = vicasc#branch
+  let vc = v(vcasc)
+  let last = length(time) - 1
+  let index = vector(length(time))
+  let iv_end = iv[last]
+  let ic_end = ic[last]
+  let vc_end = vc[last]
+  let outside = (abs(iv - iv_end) gt 0.02 * abs(iv_end)) + (abs(vc - vc_end) gt 0.02 * abs(vc_end))
+  let k = vecmax(index * (outside gt 0))
+  let k = k + (k lt last)
+  let settle = time[k] - $event
+  let settle_ns = 1e9 * settle * (settle gt 0) + 0
+
+  * A core that never started, or that en never turned off, prints the whole
+  * window after the event instead of a settling time. That is only a lower
+  * bound, and it is far above the limit, so the row fails on it.
+  let good = (iv_end gt 20e-6) * (iv_end lt 200e-6) * (ic_end gt 5e-6)
+  if $case = 5
+    let window = (time gt ($event - 101e-9)) * (time lt ($event - 1e-9))
+    let ivcm_off_na = 1e9 * vecmax(abs(iv) * window)
+    let icasc_off_na = 1e9 * vecmax(abs(ic) * window)
+    let good = good * (ivcm_off_na lt 1e7 * iv_end)
+    print ivcm_off_na icasc_off_na
+  end
+  if good
+    echo "start_{$name}_ns = $&settle_ns"
+    let worst = $worst
+    let worst = worst + (settle_ns gt worst) * (settle_ns - worst)
+    set worst = "$&worst"
+  else
+    let settle_ns = 1e9 * (time[last] - $event)
+    echo "start_{$name}_ns = $&settle_ns"
+    echo "start_{$name}_dead = 1"
+    let worst = $worst
+    let worst = worst + (settle_ns gt worst) * (settle_ns - worst)
+    set worst = "$&worst"
+  end
+
+  * final values after the first case
+  if $case = 1
+    let ivcm_ua = 1e6 * iv_end
+    let icasc_ua = 1e6 * ic_end
+    let vcm = v(vcm)[last]
+    let vcasc = vc_end
+    print ivcm_ua icasc_ua vcm vcasc
+  end
+end
+
+echo "start_ns = $worst"
+.endc
+.end

@@ -1,0 +1,72 @@
+# CDMA PCS transmit up-converter on IHP SG13G2
+
+This is the transmit up-converter of a CDMA PCS handset transceiver, designed at transistor level on the IHP SG13G2 kit. There is no driver amplifier and no SAW filter after it, so the mixer makes the output power itself: at least -6 dBm into 50 ohm through a Q = 8 balun, with its noise at the 80 MHz receive offset at or below -148 dBc/Hz.
+
+## Design
+
+Each path (I and Q) is a double-balanced switched-transconductance mixer. A unit holds two pseudo-differential pairs of degenerated sg13_lv transconductors on the baseband pins. A CMOS inverter drives each pair's common source node: low turns the pair on, high (to vdd) turns it off. That node carries the pair's sum current, which holds still under signal, so the switch costs headroom but adds no distortion. Every drain reaches the output through its own sg13_hv cascode, so no switch sits in the output current path. Pair A steers straight and pair B crossed, and the Q path drives the outputs crossed, so the output is I.LO_I - Q.LO_Q and the wanted line is the upper sideband.
+
+Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set of devices at k times the unit width so that every segment takes its own mismatch draw. Segment 0 is on with en, and g1, g2 and g4 add the others, which gives gain steps of 6 dB over 18 dB. A disabled segment's LO gate holds its drive line low, which leaves both of its switched nodes high, and LO pins held low do the same for every segment.
+
+The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, biased from a beta multiplier, and the baseband filter's common-mode loop holds its outputs there.
+
+| Block | File | Contents |
+|---|---|---|
+| bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, output mirrors |
+| vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
+| casc_bias | circuit/casc_bias.sp | cascode gate 20 mV below vddhv, held by 20 pF of MIM |
+| seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
+| lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
+| mixer_path | circuit/mixer_path.sp | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit |
+| upconverter | circuit/upconverter.sp | top level, input kick filter, decoupling, wire-load estimates |
+
+### Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| bbip, bbin, bbqp, bbqn | in | vcm +- 0.1 V | I and Q baseband, full scale 0.1 V peak a pin |
+| loip, loin, loqp, loqn | in | 0 to vdd | quadrature LO, 2 GHz, 50 % duty |
+| outp, outn | out | vddhv +- 0.35 V | RF current into the balun primary, DC through its centre tap |
+| vcm | out | about 0.55 V | common mode for the baseband filter's outputs |
+| en, g1, g2, g4 | in | vdd logic | master enable and segment enables, static |
+| vdd | supply | 1.08 to 1.32 V | bias, LO chains, transconductors |
+| vddhv | supply | 1.35 to 1.65 V | cascode bias and the output current's return |
+| gnd | ground | | |
+
+## Benches
+
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling.
+
+| Bench | File | Prints |
+|---|---|---|
+| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, and the idle currents with the LO pins at 0 V |
+| gain | bench/gain.tcl | the tone bench at 1, 2, 4 and 8 units: step_1_2_db, step_2_4_db, step_4_8_db, range_db |
+| noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states |
+| startup | bench/startup.sp | start_ns, worst of fast and 1 ms ramps in either order and en toggled |
+| lo | bench/lo_chain.sp | LO chain edges, delays, duty, spread across segments, power, off states |
+
+ngspice has no periodic noise analysis, so every noise figure here is an estimate from .noise on frozen switch states. The method is in tcl/noise.tcl.
+
+## Build and test
+
+The project needs make, tclsh 8.6 with tcltest, ngspice with the kit's OSDI models, the kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off.
+
+    make ci
+
+runs the Tcl tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `.ci/run` installs the apt packages and calls `make ci`. While designing, `make sim BENCH=tone CORNER=tt` runs one bench at one corner.
+
+## Results
+
+Schematic simulations of the whole circuit, every block on transistors with estimated wire loads, from `signoff sim signoff/upconverter.toml BENCH --corner C` on the current sources.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| usb_dbm (tone) | at least -6 dBm | -2.2 | -3.6 | -1.5 |
+| cim3_dbc (tone) | at most -40 dBc | -46.9 | -38.5 | -52.7 |
+| supply_mw (tone) | at most 80 mW at tt | 55.7 | 37.3 | 79.8 |
+| rx_dbc_hz (noise), estimate | at most -148 dBc/Hz | -157.0 | -157.8 | |
+| step_1_2_db, step_2_4_db, step_4_8_db (gain) | 6 +- 0.5 dB | 6.01, 6.01, 6.02 | | |
+| range_db (gain) | 18 +- 0.5 dB | 18.03 | | |
+| start_ns (startup) | at most 2000 ns | 95 | 112 | 82 |
+
+Empty cells were not run for this table. The gain run at tt used reltol = 1e-4. The mismatch rows (image, LO leakage) and every figure at every corner come from the full sign-off run, whose table is written to build/signoff/upconverter/spec/table.md. What is not met or not built yet is listed in signoff/pending with its reason.
