@@ -31,8 +31,8 @@ xkqp bbqp gnd cap_cmim w=26u l=26u
 xkqn bbqn gnd cap_cmim w=26u l=26u
 
 * supply decoupling
-* The LO chains pull about 20 mA peaks at 4 GHz, so the LV rail has its own
-* charge on chip.
+* The LO chains draw their current in sharp peaks at every edge, so the LV
+* rail has its own charge on chip.
 xdlv1 vdd gnd cap_cmim w=130u l=130u      ; 25 pF
 xdlv2 vdd gnd cap_cmim w=130u l=130u      ; 25 pF
 xdhv vddhv gnd cap_cmim w=116u l=116u     ; 20 pF

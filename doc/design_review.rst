@@ -21,7 +21,8 @@ finding, the fix that went into the plan and the run that covers it now.
      - serious
      - 200 ohm differential primary, Id 5 mA, i_d 2.5 mA, 3.2 mA a pin.
      - Bench tone at tt, usb_dbm, and bench noise at tt, iout_ma (the
-       in-phase part of the output current). Schematic: -2.2 dBm and 3.2 mA.
+       in-phase part of the output current). Schematic, full sign-off run of
+       commit 0f6ef5a: -2.17 dBm and 3.21 mA.
        The tone bench's own iout_ma is the whole current through the 0 V
        probes, 5.4 mA, because it includes the reactive current that the
        balun returns to the IP's output capacitance.
@@ -51,7 +52,7 @@ finding, the fix that went into the plan and the run that covers it now.
        both referred through the balun's transimpedance at LO + fbb and
        LO + 80 MHz.
      - Known-answer tests in tests/noise.test. Bench noise at tt gives a
-       carrier of -2.07 dBm against the tone bench's -2.16 dBm.
+       carrier of -2.07 dBm against the tone bench's -2.17 dBm.
    * - 5
      - Baseband full scale and vcm inconsistent, and at slow vcm plus a
        0.2 V peak rose above vdd.
@@ -75,7 +76,7 @@ finding, the fix that went into the plan and the run that covers it now.
      - minor
      - Worst of 10 ns and 1 ms ramps, either supply first, and en toggled at
        steady supply.
-     - Bench startup at every corner, start_ns. Schematic: 95 ns at tt, 112 ns
+     - Bench startup at every corner, start_ns. Schematic: 93 ns at tt, 112 ns
        at slow, 82 ns at fast. The planted fault startup_injector_on_p shows
        the bench catching a dead core.
    * - 8
@@ -108,10 +109,12 @@ finding, the fix that went into the plan and the run that covers it now.
      - The gain bench carries the model comparison, about 38 runs.
      - A whole-circuit tone run takes about 2 minutes of one core with the
        default tolerance (4.5 minutes at reltol = 1e-4), and the noise bench
-       about 6.
+       about 6. The full sign-off run of commit 0f6ef5a took 34 minutes on 8
+       cores, 14 of them for the planted faults.
    * - 12
      - LO leakage near -37.5 dBc over 20 seeds, and the 2 nm length spread
        does not shrink with width.
      - minor
      - Transconductor L of 0.3 um, budget -37 dBc.
-     - Bench tone lo_dbc over the 20 fixed seeds at tt, in the full run.
+     - Bench tone lo_dbc over the 20 fixed seeds at tt. Schematic, full
+       sign-off run of commit 0f6ef5a: worst -42.5 dBc.

@@ -57,16 +57,20 @@ runs the Tcl tests, prints signoff/pending and runs `signoff run` on every confi
 
 ## Results
 
-Schematic simulations of the whole circuit, every block on transistors with estimated wire loads, from `signoff sim signoff/upconverter.toml BENCH --corner C` on the current sources.
+Schematic simulations of the whole circuit, every block on transistors with estimated wire loads, from the full sign-off run `signoff run signoff/upconverter.toml` in a clean clone of commit 0f6ef5a (verdict SIGNOFF OPEN, every failure on the pending list; 34 minutes on 8 cores, of which 14 are the planted faults). The mismatch rows are the worst of 20 fixed seeds at tt. No layout is extracted yet, and the model is not built.
 
-| Figure | Limit | tt | slow | fast |
+| Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| usb_dbm (tone) | at least -6 dBm | -2.2 | -3.6 | -1.5 |
-| cim3_dbc (tone) | at most -40 dBc | -46.9 | -38.5 | -52.7 |
-| supply_mw (tone) | at most 80 mW at tt | 55.7 | 37.3 | 79.8 |
-| rx_dbc_hz (noise), estimate | at most -148 dBc/Hz | -157.0 | -157.8 | |
-| step_1_2_db, step_2_4_db, step_4_8_db (gain) | 6 +- 0.5 dB | 6.01, 6.01, 6.02 | | |
-| range_db (gain) | 18 +- 0.5 dB | 18.03 | | |
-| start_ns (startup) | at most 2000 ns | 95 | 112 | 82 |
+| Output power, usb_dbm | at least -6 dBm | -2.17 | -3.59 | -1.47 |
+| Receive-band noise, rx_dbc_hz (estimate from .noise) | at most -148 dBc/Hz | -157.0 | -157.8 | -156.3 |
+| Gain step 1 to 2 units | 6 +- 0.5 dB | 6.007 | 5.992 | 6.017 |
+| Gain step 2 to 4 units | 6 +- 0.5 dB | 6.007 | 5.979 | 6.026 |
+| Gain step 4 to 8 units | 6 +- 0.5 dB | 6.014 | 5.943 | 6.060 |
+| Gain range | 18 +- 0.5 dB | 18.03 | 17.91 | 18.10 |
+| Image, worst of 20 seeds | at most -28 dBc | -36.7 | | |
+| LO leakage, worst of 20 seeds | at most -35 dBc | -42.5 | | |
+| Counter-IM at LO - 3 fbb | at most -40 dBc | -46.9 | -38.5 (missed) | -52.7 |
+| Supply power | at most 80 mW at tt | 55.7 | | |
+| Bias start-up, start_ns | at most 2000 ns | 93 | 112 | 82 |
 
-Empty cells were not run for this table. The gain run at tt used reltol = 1e-4. The mismatch rows (image, LO leakage) and every figure at every corner come from the full sign-off run, whose table is written to build/signoff/upconverter/spec/table.md. What is not met or not built yet is listed in signoff/pending with its reason.
+Counter-IM misses its limit at the slow corner, where the transconductor leaves saturation at the crest of the tone (margin_gm_mv is -11 mV there against 66 mV at tt). What is not met or not built yet is listed in signoff/pending with its reason.
