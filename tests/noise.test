@@ -301,7 +301,7 @@ test trip-2 {a stage that never crosses fails} -body {
 # ngspice output
 
 test raw-1 {device totals are kept, their parts dropped} -body {
-    set devices [noise::device_psd [noise::read_raw [file join $cases noise_ok.raw]]]
+    set devices [noise::device_psd [noise::read_raw [file join $cases noise_ok.txt]]]
     set result {}
     foreach device [lsort [dict keys $devices]] {
         lappend result $device [format %.3g [dict get $devices $device]]
@@ -310,23 +310,23 @@ test raw-1 {device totals are kept, their parts dropped} -body {
 } -result {n.x1.xm1.nsg13_lv_nmos 9e-18 n.x1.xr1.nr1 4e-18 r.x1.r2 1e-18 rip_s1 4e-18}
 
 test raw-2 {totals that miss onoise_spectrum fail} -body {
-    noise::device_psd [noise::read_raw [file join $cases noise_unbalanced.raw]]
+    noise::device_psd [noise::read_raw [file join $cases noise_unbalanced.txt]]
 } -returnCodes error -match glob -result {device noise adds up to*}
 
 test raw-3 {a truncated raw file fails} -body {
-    noise::read_raw [file join $cases noise_truncated.raw]
+    noise::read_raw [file join $cases noise_truncated.txt]
 } -returnCodes error -match glob -result {*values, expected*}
 
 test raw-4 {a garbled value fails} -body {
-    noise::read_raw [file join $cases noise_garbled.raw]
+    noise::read_raw [file join $cases noise_garbled.txt]
 } -returnCodes error -match glob -result {*holds '1.0e-9x'}
 
 test raw-5 {a point count that does not match fails} -body {
-    noise::read_raw [file join $cases noise_short.raw]
+    noise::read_raw [file join $cases noise_short.txt]
 } -returnCodes error -match glob -result {*values, expected*}
 
 test raw-6 {a missing raw file fails} -body {
-    noise::read_raw [file join $cases no_such.raw]
+    noise::read_raw [file join $cases no_such.txt]
 } -returnCodes error -match glob -result {cannot read*}
 
 test raw-7 {instance path of a noise generator} -body {
