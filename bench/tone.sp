@@ -44,6 +44,22 @@ rloqn nloqn loqn 100
 
 xdut vdd vddhv 0 en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm upconverter
 
+* shadow devices
+* Copies of segment 4's pair A transconductors and positive cascode in the I
+* path, whose terminals follow the real ones through VCVS copies. They give
+* Vdsat and current by net voltages alone, which an extracted path still has.
+esgp sgp 0 bbip 0 1
+esdp sdp 0 xdut.xmixi.xseg4.da_p 0 1
+essp ssp 0 xdut.xmixi.xseg4.ra_p 0 1
+esgn sgn 0 bbin 0 1
+esdn sdn 0 xdut.xmixi.xseg4.da_n 0 1
+essn ssn 0 xdut.xmixi.xseg4.ra_n 0 1
+escg scg 0 xdut.vcasc 0 1
+escd scd 0 outp 0 1
+xshadow_p sdp sgp ssp 0 sg13_lv_nmos w=256u l=0.3u ng=32
+xshadow_n sdn sgn ssn 0 sg13_lv_nmos w=256u l=0.3u ng=32
+xshadow_c scd scg sdp 0 sg13_hv_nmos w=300u l=0.45u ng=24
+
 * balun and load, with 0 V probes on the output pins
 vprobep outp balp 0
 vproben outn baln 0
@@ -55,8 +71,10 @@ rload rf 0 50
 .control
 save v(rf) v(vdd) v(vddhv) v(vcm) i(vlv) i(vhv) i(vprobep) i(vproben)
 save v(xdut.vcasc)
-save @n.xdut.xmixi.xseg4.xgap.nsg13_lv_nmos[vds] @n.xdut.xmixi.xseg4.xgap.nsg13_lv_nmos[vdss] @n.xdut.xmixi.xseg4.xgap.nsg13_lv_nmos[ids]
-save @n.xdut.xmixi.xseg4.xcap.nsg13_hv_nmos[vds] @n.xdut.xmixi.xseg4.xcap.nsg13_hv_nmos[vdss]
+save v(sgp) v(sdp) v(ssp)
+save @n.xshadow_p.nsg13_lv_nmos[vds] @n.xshadow_p.nsg13_lv_nmos[vdss] @n.xshadow_p.nsg13_lv_nmos[ids]
+save @n.xshadow_n.nsg13_lv_nmos[ids]
+save @n.xshadow_c.nsg13_hv_nmos[vds] @n.xshadow_c.nsg13_hv_nmos[vdss]
 run
 
 * operating point over the record
@@ -66,14 +84,14 @@ meas tran vdd_pin avg v(vdd)
 let crest_margin = vdd_pin - vcm - amp
 print crest_margin
 
-* least Vds - Vdsat over the tone, segment 4 of the I path, pair A positive side
+* least Vds - Vdsat over the tone, from the shadow devices
 * A device counts only while it carries a third of its peak current, because
 * the off half of the LO period has no meaning for saturation.
-let gm_vds = @n.xdut.xmixi.xseg4.xgap.nsg13_lv_nmos[vds]
-let gm_vdss = @n.xdut.xmixi.xseg4.xgap.nsg13_lv_nmos[vdss]
-let gm_ids = @n.xdut.xmixi.xseg4.xgap.nsg13_lv_nmos[ids]
-let casc_vds = @n.xdut.xmixi.xseg4.xcap.nsg13_hv_nmos[vds]
-let casc_vdss = @n.xdut.xmixi.xseg4.xcap.nsg13_hv_nmos[vdss]
+let gm_vds = @n.xshadow_p.nsg13_lv_nmos[vds]
+let gm_vdss = @n.xshadow_p.nsg13_lv_nmos[vdss]
+let gm_ids = @n.xshadow_p.nsg13_lv_nmos[ids]
+let casc_vds = @n.xshadow_c.nsg13_hv_nmos[vds]
+let casc_vdss = @n.xshadow_c.nsg13_hv_nmos[vdss]
 let off = gm_ids lt (vecmax(gm_ids) / 3)
 let gm_margin = gm_vds - gm_vdss + 10 * off
 let casc_margin = casc_vds - casc_vdss + 10 * off
@@ -81,6 +99,30 @@ let margin_gm_mv = 1000 * vecmin(gm_margin)
 let margin_casc_mv = 1000 * vecmin(casc_margin)
 let on_share = 1 - mean(off)
 print margin_gm_mv margin_casc_mv on_share
+
+* peak modulation index
+* The pair's sum current holds still while the pair is on, so half of it is
+* the bias of one transconductor.
+let pair_sum = gm_ids + @n.xshadow_n.nsg13_lv_nmos[ids]
+let pair_on = pair_sum gt (0.9 * vecmax(pair_sum))
+let bias_ma = 1000 * mean(pair_sum * pair_on) / mean(pair_on) / 2
+let index_up = 1000 * vecmax(gm_ids) / bias_ma - 1
+let index_down = 1 - 1000 * vecmin(gm_ids + 1 - pair_on) / bias_ma
+let index_peak = index_up
+if index_down > index_up
+  let index_peak = index_down
+end
+print bias_ma index_peak
+
+* worst voltage across two terminals of the transconductor, bulk at ground
+let gm_high = v(sdp)
+let gm_high = gm_high + (v(sgp) - gm_high) * (v(sgp) gt gm_high)
+let gm_high = gm_high + (v(ssp) - gm_high) * (v(ssp) gt gm_high)
+let gm_low = 0 * v(sdp)
+let gm_low = gm_low + (v(sdp) - gm_low) * (v(sdp) lt gm_low)
+let gm_low = gm_low + (v(ssp) - gm_low) * (v(ssp) lt gm_low)
+let stress_gm_v = vecmax(gm_high - gm_low)
+print stress_gm_v
 
 * one baseband period, 1 ps grid, for tone_post.tcl
 linearize v(rf) v(vdd) v(vddhv) i(vlv) i(vhv) i(vprobep) i(vproben)

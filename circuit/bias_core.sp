@@ -1,4 +1,4 @@
-* Constant-gm bias core with start-up, enable and output mirrors
+* Bias core: beta multiplier with start-up, threshold-referenced transconductor bias, enable
 .subckt bias_core vdd vddhv gnd en ivcm icasc
 
 * beta multiplier
@@ -27,8 +27,23 @@ xeninv_n enb en gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xoff_p p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoff_n n1 enb gnd gnd sg13_lv_nmos w=1u l=0.13u
 
+* transconductor bias
+* The signal current of a transconductor is v / (R + 1/gm) with R of rppd, so
+* its bias must follow the same, or the modulation index moves with the
+* corner. A near-threshold Vgs over rppd does: the beta multiplier's
+* 1/(mu R^2) gave a DC index of 0.53 at tt and 0.70 at slow, this branch gives
+* 0.41 to 0.47 over the corners and crossings (bench bias). The beta multiplier
+* only feeds the stack and starts the core.
+xvb st p vdd vdd sg13_lv_pmos w=16u l=1u ng=2          ; one beta unit into the stack
+xd2 st st sm gnd sg13_lv_nmos w=20u l=1u ng=4          ; low density, so Vgs sits near Vth
+xd1 sm sm gnd gnd sg13_lv_nmos w=20u l=1u ng=4
+xf q st rv gnd sg13_lv_nmos w=16u l=1u ng=2            ; follower, takes xd2's Vgs back off
+xrv rv gnd gnd rppd w=1u l=30.5u                       ; about 8 kohm, sets ivcm near 100 uA at tt
+xq q q vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xoff_q q en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * outputs
-xout_vcm ivcm p vdd vdd sg13_lv_pmos w=64u l=1u ng=8    ; 4 x xm4
+xout_vcm ivcm q vdd vdd sg13_lv_pmos w=48u l=1u ng=6   ; 3 x xq
 xout_casc mid n1 gnd gnd sg13_lv_nmos w=10u l=0.3u ng=5   ; 5 x xm1, 100 uA for a stiff vcasc
 xcasc icasc vdd mid gnd sg13_hv_nmos w=100u l=0.45u ng=10 ; shields xout_casc from vddhv, wide so mid stays up at slow
 
