@@ -1,6 +1,4 @@
 DC current of each mixer_path segment at one frozen LO state
-.include circuit/mixer_path.sp
-
 * one segment's pair A on at a time, set per run by alterparam
 .param on0=0 on1=0 on2=0 on4=0
 
@@ -51,9 +49,10 @@ foreach segment 0 1 2 4
   alterparam on$segment = 1
   reset
   op
+  * segment current in mA
   let current = (i(vprobep) + i(vproben)) * 1000
   set seg$segment = "$&current"
-  echo "seg$segment""_ma = $&current"
+  echo "seg$segment = $&current"
 end
 
 * each segment against its share of the eight units

@@ -82,6 +82,10 @@ proc via1_pad {x y} {
     rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+proc via2_pad {x y} {
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 proc hbus {layer y x1 x2 {width 0.3}} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -247,6 +251,17 @@ foreach side {-1 1} {
         via1_pad $x_gnd $y
     }
     via1_pad $x_vdd $y_ntap
+
+    # The switch sources return the whole tail current along the row, so the
+    # ground rail under them gets a wide Metal4 strap, tied down every slot.
+    hbus metal4 [expr {$y_rail2 - 0.9}] -1.0 [expr {$row_end + 1.0}] 4.0
+    for {set x [expr {$pitch / 2 - 3.5}]} {$x < $row_end} {set x [expr {$x + $pitch}]} {
+        via1_pad $x $y_rail2
+        vwire $x $y_rail2 [expr {$y_rail2 - 0.8}] 0.4
+        via2_pad $x [expr {$y_rail2 - 0.6}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y_rail2 - 1.4}] [expr {$x + 0.2}] [expr {$y_rail2 - 0.4}]
+        rect via3 [expr {$x - 0.2}] [expr {$y_rail2 - 1.4}] [expr {$x + 0.2}] [expr {$y_rail2 - 1.0}]
+    }
 }
 
 # Output lines and cascode gate, shared by both pairs
@@ -254,6 +269,18 @@ set side -1
 hbus metal3 $y_outp -1.0 [expr {$row_end + 1.0}] 1.0
 hbus metal3 $y_vcasc -1.0 [expr {$row_end + 1.0}] 0.3
 hbus metal3 $y_outn -1.0 [expr {$row_end + 1.0}] 1.0
+
+# Metal4 doubles the output lines, with via3 clear of the drains' via2
+hbus metal4 $y_outp -1.0 [expr {$row_end + 1.0}] 1.0
+hbus metal4 $y_outn -1.0 [expr {$row_end + 1.0}] 1.0
+for {set xs [expr {$pitch / 2}]} {$xs < $row_end} {set xs [expr {$xs + $pitch}]} {
+    foreach dx {1.8 4.3} y [list $y_outp $y_outp] {
+        rect via3 [expr {$xs + $dx - 0.2}] [expr {$y - 0.3}] [expr {$xs + $dx + 0.2}] [expr {$y + 0.3}]
+    }
+    foreach dx {-2.7 -0.4} y [list $y_outn $y_outn] {
+        rect via3 [expr {$xs + $dx - 0.2}] [expr {$y - 0.3}] [expr {$xs + $dx + 0.2}] [expr {$y + 0.3}]
+    }
+}
 
 # End straps joining the two pairs
 set side -1

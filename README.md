@@ -53,7 +53,41 @@ The project needs make, tclsh 8.6 with tcltest, ngspice with the kit's OSDI mode
 
     make ci
 
-runs the Tcl tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `.ci/run` installs the apt packages and calls `make ci`. While designing, `make sim BENCH=tone CORNER=tt` runs one bench at one corner.
+runs the Tcl tests, builds the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `.ci/run` installs the apt packages and calls `make ci`. While designing, `make sim BENCH=tone CORNER=tt` runs one bench at one corner. `make layout` writes build/mixer_path.gds with Magic, and `make layout-png` redraws doc/layout.png from it with KLayout.
+
+## Layout
+
+![mixer_path layout](doc/layout.png)
+
+The I-path mixer_path is drawn by layout/mixer_path.tcl, a Magic script that places the kit's generated devices and draws every wire itself. The Q path is the same cell. Each unit is split into two half units, and the sixteen halves sit in one row in the order 4 2 4 1 4 2 4 0 0 4 2 4 1 4 2 4, so that segments 1, 1, 2 and 4 all have their centroid at the middle of the row. Pair A lies below the output lines and pair B mirrors it above them. In pair B the two columns are swapped, so the devices that feed one output line face each other across it.
+
+A half unit is a column of devices at a 10 um pitch. From the output lines outward come the cascodes, the transconductors (4 fingers of 8 um), the rppd degeneration resistors (w 2 um, so two halves make the schematic's 4 um), the switch NMOS and, in an n-well along the edge, the switch PMOS. Every source and drain keeps its Metal2 finger and runs it into the channel between two device rows, where Metal3 buses join the halves of each segment node by node. Ground rails with substrate contacts run between the rows, within 20 um of every NMOS, and a Metal4 strap over the switch row carries the tail current along the row. Shorted dummies end each row, and the ports are labelled at the left end, where Metal2 straps join the two pairs' supplies and baseband lines.
+
+Magic writes rppd without the EXTBlock layer that the kit's rule decks need to see a resistor, so layout/extblock.tcl adds it to the GDS in the same make step.
+
+signoff/mixer_path.toml checks the drawn cell with the kit's DRC deck, matches it with LVS, extracts its wiring capacitance and simulates the extraction in bench/segments.sp. That bench turns pair A of one segment on at a time, with the LO lines and baseband pins driven through 100 ohm, and prints each segment's DC current and its worst departure from the 1, 1, 2, 4 share. The planted fault tests/faults/layout_slot_segment.patch gives the last slot of the row to segment 2, and LVS reports segment 2 at 160 um of transconductor width against 128 um in the schematic.
+
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
+| LVS | 64 devices and 15 ports match |
+| Area | 24164 um2, 178.7 um by 135.2 um |
+| Wiring capacitance | 3346 fF in all |
+| Segment ratio error, extracted | 0.0010 % at tt, 0.0010 % at slow, 0.0015 % at fast (limit 1 %) |
+| Unit current, pair A on, extracted | 1.257 mA at tt, 0.741 mA at slow, 1.809 mA at fast |
+
+The extracted wiring load on each port, against the estimate that circuit/upconverter.sp still carries, is below. The output lines and baseband pins carry several times the estimate, most of it coupling to the cascode sources and between the two lines of a pair, so pout and noise must be judged on the extracted core.
+
+| Port | Wiring capacitance (fF) | Of which to gnd (fF) | Estimate (fF) |
+|---|---|---|---|
+| outp, outn | 284, 285 | 31, 26 | 40 each |
+| vcasc | 328 | 130 | |
+| bbp, bbn | 189, 187 | 50, 51 | 30 each |
+| a0, a1, a2, a4 | 55, 55, 61, 52 | 4, 4, 7, 17 | 15, 15, 25, 40 |
+| b0, b1, b2, b4 | 55, 55, 61, 52 | 4, 4, 7, 17 | 15, 15, 25, 40 |
+| vdd | 167 | 48 | |
+
+Wire resistance is not extracted (parasitics = "c"), and electromigration is not checked.
 
 ## Results
 
