@@ -9,9 +9,9 @@ load mixer_path
 units microns
 
 # segment of each half-unit slot, mirror-symmetric so every segment
-# has its centroid at the middle of the row
+# has its centroid at the middle of the row, and the bus lane of each segment
 set slots {4 2 4 1 4 2 4 0 0 4 2 4 1 4 2 4}
-set track {0 1 2 -1 3}
+set track [dict create 0 0 1 1 2 2 4 3]
 set pitch 10.0
 set row_end [expr {[llength $slots] * $pitch}]
 
@@ -103,7 +103,8 @@ proc substrate_rail {y x1 x2 contact_x1} {
     rect metal1 $contact_x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
-# Kit devices, one cell per kind and side. Gate contacts face the output
+# Kit devices, one cell per kind and side. The offsets used below (finger
+# positions, stripe ends, gate pads) are those of these generated cells. Gate contacts face the output
 # lines, so pair B takes the bottom-contact variant, which is the exact mirror.
 set resistor [magic::gencell_makecell sg13g2::rppd w 2 l 1.9 bar 0]
 foreach {side top bottom} {-1 1 0 1 0 1} {
@@ -122,9 +123,9 @@ load mixer_path
 # One half unit of one pair: two columns (out+ side, out- side) of cascode,
 # transconductor and degeneration resistor, then the switch inverter.
 proc half_unit {xs segment} {
-    global y_casc y_gm y_res y_swn y_swp y_gate y_outp y_outn y_vcasc side
+    global y_casc y_gm y_res y_swn y_swp y_gate y_outp y_outn side
     global da_first ra_first sa_first la_first y_rail2 y_ntap track
-    set t [lindex $track $segment]
+    set t [dict get $track $segment]
 
     foreach column {1 2} xc [list [expr {$xs - 2.25}] [expr {$xs + 2.25}]] {
         set lane [expr {4 * ($column - 1) + $t}]
@@ -144,6 +145,8 @@ proc half_unit {xs segment} {
         foreach dx {-0.415 1.245} {
             drop [expr {$xc + $dx}] [expr {$y_casc - 6.315}] $da
         }
+
+        # cascode gates to vcasc, which the other pair reaches from above
         rect metal1 [expr {$xc - 2.2}] [expr {$y_casc + 6.295}] [expr {$xc + 1.035}] [expr {$y_casc + 6.455}]
         via1_pad [expr {$xc - 2.0}] [expr {$y_casc + 6.375}]
         vwire [expr {$xc - 2.0}] [expr {$y_casc + 6.375}] 0.1

@@ -91,7 +91,7 @@ Wire resistance is not extracted (parasitics = "c"), and electromigration is not
 
 ## Results
 
-Schematic simulations of the whole circuit, every block on transistors with estimated wire loads, from the full sign-off run `signoff run signoff/upconverter.toml` in a clean clone of commit 0f6ef5a (verdict SIGNOFF OPEN, every failure on the pending list; 34 minutes on 8 cores, of which 14 are the planted faults). The mismatch rows are the worst of 20 fixed seeds at tt. No layout is extracted yet, and the model is not built.
+Schematic simulations of the whole circuit, every block on transistors with estimated wire loads, from the full sign-off run `signoff run signoff/upconverter.toml` in a clean clone of commit 0f6ef5a (verdict SIGNOFF OPEN, every failure on the pending list; 34 minutes on 8 cores, of which 14 are the planted faults). The mismatch rows are the worst of 20 fixed seeds at tt. These figures are from the schematic, because the drawn mixer_path is not yet simulated in the whole circuit, and the model is not built.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
