@@ -54,15 +54,22 @@ proc deck {template units g1 g2 g4} {
     return $text
 }
 
-proc simulate {folder units text} {
+# The four settings run as four ngspice processes at once, one thread each.
+proc launch {folder units text} {
     set path [file join $folder gain_$units.sp]
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
     set log [file join $folder gain_$units.log]
-    if {[catch {exec ngspice -b -o $log $path 2>@1} message]} {
+    return [open [list |ngspice -b -o $log $path 2>@1] r]
+}
+
+proc finish {folder units channel} {
+    read $channel
+    if {[catch {close $channel} message]} {
         error "ngspice failed at $units units: $message"
     }
+    set log [file join $folder gain_$units.log]
     set handle [open $log]
     set output [read $handle]
     close $handle
@@ -77,8 +84,12 @@ proc simulate {folder units text} {
 cd $folder
 set power {}
 if {[catch {
+    set running {}
     foreach {units g1 g2 g4} $settings {
-        set figures [simulate $folder $units [deck $template $units $g1 $g2 $g4]]
+        dict set running $units [launch $folder $units [deck $template $units $g1 $g2 $g4]]
+    }
+    dict for {units channel} $running {
+        set figures [finish $folder $units $channel]
         dict set power $units [dict get $figures usb_dbm]
     }
 } message]} {

@@ -49,11 +49,11 @@ xdut vdd vddhv 0 en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn v
 * path, whose terminals follow the real ones through VCVS copies. They give
 * Vdsat and current by net voltages alone, which an extracted path still has.
 esgp sgp 0 bbip 0 1
-esdp sdp 0 xdut.xmixi.xseg4.da_p 0 1
-essp ssp 0 xdut.xmixi.xseg4.ra_p 0 1
+esdp sdp 0 xdut.xmixi.da4_p 0 1
+essp ssp 0 xdut.xmixi.ra4_p 0 1
 esgn sgn 0 bbin 0 1
-esdn sdn 0 xdut.xmixi.xseg4.da_n 0 1
-essn ssn 0 xdut.xmixi.xseg4.ra_n 0 1
+esdn sdn 0 xdut.xmixi.da4_n 0 1
+essn ssn 0 xdut.xmixi.ra4_n 0 1
 escg scg 0 xdut.vcasc 0 1
 escd scd 0 outp 0 1
 xshadow_p sdp sgp ssp 0 sg13_lv_nmos w=256u l=0.3u ng=32

@@ -2,7 +2,7 @@
 
 * One segment of k units. Every device is drawn k times wider (never m=k) so
 * that each segment takes its own mismatch draw.
-.subckt mixer_unit vdd gnd vcasc bbp bbn outp outn la lb k=1
+.subckt mixer_unit vdd gnd vcasc bbp bbn outp outn la lb da_p da_n ra_p ra_n k=1
 
 * pair A, steers straight
 xgap da_p bbp ra_p gnd sg13_lv_nmos w={64u*k} l=0.3u ng={8*k}   ; width from output power at typical, 8 um fingers as in vcm_ref, L 0.3 um against the 2 nm length spread
@@ -32,8 +32,12 @@ xcbn outp vcasc db_n gnd sg13_hv_nmos w={75u*k} l=0.45u ng={6*k}
 .ends mixer_unit
 
 .subckt mixer_path vdd gnd vcasc bbp bbn outp outn a0 a1 a2 a4 b0 b1 b2 b4
-xseg0 vdd gnd vcasc bbp bbn outp outn a0 b0 mixer_unit k=1
-xseg1 vdd gnd vcasc bbp bbn outp outn a1 b1 mixer_unit k=1
-xseg2 vdd gnd vcasc bbp bbn outp outn a2 b2 mixer_unit k=2
-xseg4 vdd gnd vcasc bbp bbn outp outn a4 b4 mixer_unit k=4
+
+* Pair A's drain and degeneration nets of each segment are named here, in the
+* path itself, so that the extraction keeps the same names and a testbench
+* can probe them in either netlist.
+xseg0 vdd gnd vcasc bbp bbn outp outn a0 b0 da0_p da0_n ra0_p ra0_n mixer_unit k=1
+xseg1 vdd gnd vcasc bbp bbn outp outn a1 b1 da1_p da1_n ra1_p ra1_n mixer_unit k=1
+xseg2 vdd gnd vcasc bbp bbn outp outn a2 b2 da2_p da2_n ra2_p ra2_n mixer_unit k=2
+xseg4 vdd gnd vcasc bbp bbn outp outn a4 b4 da4_p da4_n ra4_p ra4_n mixer_unit k=4
 .ends mixer_path
