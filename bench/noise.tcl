@@ -13,7 +13,9 @@ set design [dict create \
     subckt upconverter \
     ports {vdd vddhv gnd en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm} \
     balun_ports {p n ct rf gnd} \
-    lo_pins {loip loin loqp loqn}]
+    lo_pins {loip loin loqp loqn} \
+    lo_other {xcasc} \
+    held {xcasc.vpump}]
 
 set flo 2e9
 set ratio 64
@@ -194,11 +196,26 @@ proc copy_stages {copy} {
     }
     lappend instance [dict get $design subckt]
     set leaves [noise::flatten $subckts $instance]
+
+    # The pump's clock buffers hang on the LO pins too, but they drive no
+    # mixer switch, so they are no part of the LO chains.
+    set chain {}
+    foreach leaf $leaves {
+        set other 0
+        foreach name [dict get $design lo_other] {
+            if {[string match x$copy.$name.* [dict get $leaf path]]} {
+                set other 1
+            }
+        }
+        if {!$other} {
+            lappend chain $leaf
+        }
+    }
     set pins {}
     foreach pin [dict get $design lo_pins] {
         lappend pins [node $pin $copy]
     }
-    return [list $leaves [noise::lo_stages $leaves $pins [list [node vdd $copy] [node vddhv $copy] 0]]]
+    return [list $leaves [noise::lo_stages $chain $pins [list [node vdd $copy] [node vddhv $copy] 0]]]
 }
 
 if {[catch {
@@ -298,7 +315,8 @@ lappend control "destroy all" \
     "let load_psd = onoise_rload_zb^2" "print load_psd" \
     "op" \
     "let vcm_op = v(vcm_s1)" "print vcm_op"
-set frozen [write_deck frozen "Up-converter frozen LO states, noise and output network" $body $control]
+set frozen_body $body
+set frozen_control $control
 
 # LO chains: trip points from a DC sweep, then .noise at each stage output
 
@@ -357,8 +375,19 @@ set names {}
 for {set n 1} {$n <= $stage_count} {incr n} {
     lappend names edge$n
 }
+set held_names {}
+foreach net [dict get $design held] {
+    set name held[llength $held_names]
+    lappend held_names $name
+    lappend save v(xtr.$net)
+}
+set held_measures {}
+foreach net [dict get $design held] name $held_names {
+    lappend held_measures "meas tran $name avg v(xtr.$net)" "print $name"
+}
 set control [list "save [join $save]" \
     "tran 1p [expr {$tsettle + $record}] $tsettle 5p" \
+    {*}$held_measures \
     "linearize [join $save]" \
     "let i_outp = i(vprobep_tr)" "let i_outn = i(vproben_tr)" "let v_vdd = v(vdd_tr)" \
     {*}$edges \
@@ -370,9 +399,18 @@ set carrier [write_deck carrier "Up-converter carrier at full scale, outputs at 
 # run
 
 if {[catch {
-    run_deck $frozen
+    set carrier_log [run_deck $carrier]
+
+    # The pump cannot run in a frozen state, so its rail is held at the mean
+    # that the carrier transient measured. Every other device stays in.
+    set held_values [noise::parse_values $carrier_log $held_names carrier.log]
+    foreach {copy levels} [concat $states {zb {1 0}}] {
+        foreach net [dict get $design held] name $held_names {
+            lappend frozen_body "vheld_${name}_$copy x$copy.$net 0 dc [dict get $held_values $name]"
+        }
+    }
+    run_deck [write_deck frozen "Up-converter frozen LO states, noise and output network" $frozen_body $frozen_control]
     run_deck $sweep
-    run_deck $carrier
 } message]} {
     fail $message
 }

@@ -83,3 +83,55 @@ above vddhv, and the HV rail then read -0.37 mA, current into the supply, for
 its first few nanoseconds. The same circuit started fresh with the LO at 0 V
 reads 0.098 mA at once. vcasc settles in about 50 ns, so the bench now reads
 the idle current from 90 to 100 ns of the second transient.
+
+Counter-IM at the slow corner
+-----------------------------
+The first whole-circuit run read -38.5 dBc of counter-IM at slow against
+-46.9 dBc at tt. Two causes add there. The transconductor leaves saturation at
+the crest (margin_gm_mv -11 mV, see the boosted cascode gate), and the
+modulation index rises, because the beta multiplier's current follows
+1/(mu R^2) while the transconductor's signal current follows 1/(R + 1/gm).
+Bench bias read a DC index of 0.53 at tt and 0.70 at slow, with the bias
+current at 5.29 mA and 3.66 mA. The transconductor bias now comes from a
+near-threshold Vgs over rppd, fed from the beta multiplier, and the DC index
+reads 0.41 to 0.47 over the three corners and four crossings.
+
+Threshold branch starved at slow
+--------------------------------
+The first threshold branch stacked two diodes of 2u/1u at about 20 uA. They
+ran in strong inversion, so their Vgs did not fall with the threshold, and the
+stack rose to 1.01 V at slow, which left its 1.08 V feed in triode. The branch
+then gave 26 % less current at slow than at tt. The diodes are now 20u/1u, in
+moderate inversion, the stack sits at 0.73 V at slow, and the branch moves by
+under 4 % over the corners.
+
+Extracted path three times slower
+---------------------------------
+The first tone run on the extracted mixer_path had not finished after 10
+minutes of CPU, against about 3.5 minutes for the schematic. Magic extracts
+every finger as a device, about 650 in one path, and leaves each rppd body as
+a net that only capacitors and a 1e15 ohm resistor reach. A 4 ns piece of the
+tone run took 17 s on the schematic, 27 s with the fingers merged and the
+nearly floating nets dropped, and did not finish in 100 s with those nets
+kept. make extract now merges the fingers of each device into one
+multi-finger device and removes the floating nets by the star-mesh transform,
+which is exact for a node that only capacitors reach. The same piece then
+takes 17.7 s, and a whole tone run at tt 3.9 minutes.
+
+Shadow probes not found in the extraction
+-----------------------------------------
+The tone bench's shadow devices copy the voltages of segment 4's drain and
+degeneration nets. On the extraction the run stopped at its operating point
+with a singular matrix at xdut.xmixi.xseg4.da_n, because the extraction names
+that net xseg4_da_n and the sign-off tool renames probes only through an
+instance that the deck itself places. Pair A's drain and degeneration nets of
+each segment are now named in mixer_path, so both netlists carry da4_p and its
+siblings under the same name.
+
+Planted fault hidden by the extraction
+--------------------------------------
+The planted circuit fault drew segment 2 of mixer_path at one unit in the
+schematic. Once the benches simulate the extracted path, a slip in the
+schematic no longer reaches any simulation, so the fault could not be caught
+by the gain steps. It now sits in the enable decode, where segment 2's gate
+takes g1 in place of g2.
