@@ -20,7 +20,8 @@ xbias vdd vddhv 0 en ivcm icasc bias_core
 vivcm ivcm ivcm_probe 0
 xvcm vdd 0 ivcm_probe vcm vcm_ref
 vicasc icasc_probe icasc 0
-xcasc vddhv 0 icasc_probe vcasc casc_bias
+* LO pins held low, so the cascode gate pump idles
+xcasc vdd vddhv 0 en icasc_probe vcm 0 0 0 0 vcasc casc_bias
 
 * mixer cascode gates, about 4 mm of hv gate width
 xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400

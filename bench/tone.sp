@@ -5,6 +5,13 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 .param flo=2e9 fbb={flo/64} amp=0.1 tlo={1/flo} trec={1/fbb} tsettle=10n
 .csparam amp={amp}
 
+* cascode gate pump
+* vpump starts near its running level, because the vcasc filter would take about
+* 1 us to charge from the LO start.
+.ic v(xdut.xcasc.vpump)={vddhv+0.6*vdd}
+.save v(xdut.xcasc.vpump) v(xdut.xmixi.xseg4.da_p)
+.csparam tlo={tlo}
+
 * supplies through 1 ohm
 vlv lvsource 0 {vdd}
 rlv lvsource vdd 1
@@ -81,6 +88,18 @@ let margin_gm_mv = 1000 * vecmin(gm_margin)
 let margin_casc_mv = 1000 * vecmin(casc_margin)
 let on_share = 1 - mean(off)
 print margin_gm_mv margin_casc_mv on_share
+
+* boosted cascode gate
+meas tran vpump avg v(xdut.xcasc.vpump)
+let record_start = time[0]
+let record_end = time[length(time) - 1]
+let first_end = record_start + tlo
+let last_start = record_end - tlo
+meas tran vcasc_first avg v(xdut.vcasc) from=$&record_start to=$&first_end
+meas tran vcasc_last avg v(xdut.vcasc) from=$&last_start to=$&record_end
+let dvcasc_mv = 1000 * abs(vcasc_last - vcasc_first)
+let gm_drain_max_v = vecmax(v(xdut.xmixi.xseg4.da_p))
+print vcasc dvcasc_mv gm_drain_max_v
 
 * one baseband period, 1 ps grid, for tone_post.tcl
 linearize v(rf) v(vdd) v(vddhv) i(vlv) i(vhv) i(vprobep) i(vproben)

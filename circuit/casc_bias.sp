@@ -1,11 +1,100 @@
-* Cascode gate bias, a small drop below vddhv
-.subckt casc_bias vddhv gnd ibias vcasc
+* Boosted cascode gate bias: LO-clocked charge pump and ground-referenced level stack
 
-* drop and reservoir
-* Turning the cascodes on draws their channel charge from vcasc, so it is held
-* by low resistance and a large MIM rather than a high-ohm filter.
-xdrop vddhv ibias gnd rppd w=4u l=2.81u     ; about 200 ohm, 20 mV at 100 uA
-xfilt ibias vcasc gnd rppd w=4u l=0.5u      ; about 50 ohm, no DC current
-xcf1 vcasc gnd cap_cmim w=81.6u l=81.6u     ; about 10 pF each
-xcf2 vcasc gnd cap_cmim w=81.6u l=81.6u
-.ends
+* One phase of the pump clock. Every LO pin sees the same input inverter.
+.subckt casc_clock vdd gnd lo stop drive
+xinn lob lo gnd gnd sg13_lv_nmos w=0.5u l=0.13u            ; small, about 2 fF more on the LO pin
+xinp lob lo vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* lo and not stop
+xnan gated lob gnd gnd sg13_lv_nmos w=1u l=0.13u
+xnbn gated stop gnd gnd sg13_lv_nmos w=1u l=0.13u
+xnap mid stop vdd vdd sg13_lv_pmos w=4u l=0.13u             ; series pair, twice the inverter width
+xnbp gated lob mid vdd sg13_lv_pmos w=4u l=0.13u
+
+* drivers
+xd1n gatedb gated gnd gnd sg13_lv_nmos w=2.5u l=0.13u
+xd1p gatedb gated vdd vdd sg13_lv_pmos w=5u l=0.13u
+xd2n drive gatedb gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4    ; edges about 50 ps into the flying cap
+xd2p drive gatedb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+.ends casc_clock
+
+.subckt casc_bias vdd vddhv gnd en ibias vcm loip loin loqp loqn vcasc
+
+* vddhv detector
+* hvlow stays high while vddhv is missing. The pump must not run then, because
+* a pumped vcasc would let the off transconductors feed the dead vddhv rail.
+xhvdet hvlow vddhv gnd gnd sg13_hv_nmos w=0.5u l=0.45u     ; trips near 0.7 V of vddhv
+xhvpull hvlow gnd vdd vdd sg13_lv_pmos w=0.15u l=5u        ; about 1 uA
+
+* pump run control
+xenn enb en gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrna run enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xrnb run hvlow gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xrpa runmid hvlow vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xrpb run enb runmid vdd sg13_lv_pmos w=1.2u l=0.13u
+xstn stop run gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xstp stop run vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* pump clocks, one per LO phase
+xckip vdd gnd loip stop dip casc_clock
+xckin vdd gnd loin stop din casc_clock
+xckqp vdd gnd loqp stop dqp casc_clock
+xckqn vdd gnd loqn stop dqn casc_clock
+
+* charge pump
+* Two cross-coupled doublers, one on the I phases and one on the Q phases, so
+* vpump gets four charge packets a LO period and every phase drives equal load.
+xcip nip dip cap_cmim w=14.1u l=14.1u                       ; 300 fF, four times the top plate's own load
+xcin nin din cap_cmim w=14.1u l=14.1u
+xcqp nqp dqp cap_cmim w=14.1u l=14.1u
+xcqn nqn dqn cap_cmim w=14.1u l=14.1u
+xnip nip nin vddhv gnd sg13_hv_nmos w=10u l=0.45u ng=2            ; body effect leaves about 0.1 V of overdrive at slow
+xnin nin nip vddhv gnd sg13_hv_nmos w=10u l=0.45u ng=2
+xnqp nqp nqn vddhv gnd sg13_hv_nmos w=10u l=0.45u ng=2
+xnqn nqn nqp vddhv gnd sg13_hv_nmos w=10u l=0.45u ng=2
+xpip nip nin vpump vpump sg13_hv_pmos w=10u l=0.45u ng=2
+xpin nin nip vpump vpump sg13_hv_pmos w=10u l=0.45u ng=2
+xpqp nqp nqn vpump vpump sg13_hv_pmos w=10u l=0.45u ng=2
+xpqn nqn nqp vpump vpump sg13_hv_pmos w=10u l=0.45u ng=2
+xres vpump gnd cap_cmim w=36.5u l=36.5u                     ; 2 pF reservoir
+
+* precharge to vddhv less a threshold, so the pump starts from there
+xprep vddhv vddhv vpump gnd sg13_hv_nmos w=1u l=0.45u
+xpreip vddhv vddhv nip gnd sg13_hv_nmos w=0.5u l=0.45u
+xprein vddhv vddhv nin gnd sg13_hv_nmos w=0.5u l=0.45u
+xpreqp vddhv vddhv nqp gnd sg13_hv_nmos w=0.5u l=0.45u
+xpreqn vddhv vddhv nqn gnd sg13_hv_nmos w=0.5u l=0.45u
+
+* bias current
+xref ibias ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4             ; takes the bias_core current, about 100 uA
+xrefn nref ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=2             ; half
+xnd nref nref gnd gnd sg13_lv_nmos w=16u l=0.5u ng=4
+xnsink s1 nref gnd gnd sg13_lv_nmos w=32u l=0.5u ng=8              ; twice the stack current, wide for headroom at s1
+xnpump pcas nref gnd gnd sg13_lv_nmos w=4u l=0.5u             ; an eighth, for the vpump mirror
+xnpcas pg vdd pcas gnd sg13_hv_nmos w=10u l=0.45u            ; keeps vpump off the LV sink
+xpd pg pg vpump vpump sg13_hv_pmos w=8u l=1u
+xpo vcasc pg vpump vpump sg13_hv_pmos w=32u l=1u ng=4             ; stack current, four times xpd
+
+* level stack
+* s1 sits one threshold below vcm, the drop of xoffset adds the crest and the
+* saturation margin, and xrep adds a cascode Vgs at the crest current density.
+xfol vdd vcm s1 gnd sg13_lv_nmos w=16u l=0.3u ng=2                ; one 8 um finger as in the transconductor
+xshift x x s1 gnd sg13_lv_nmos w=40u l=0.3u ng=5
+xrep vcasc vcasc x gnd sg13_hv_nmos w=3u l=0.45u            ; 1/25 of a 75 um unit cascode at 1/25 of its crest current
+
+* filter
+* Large, so the charge that the cascodes take at LO start moves vcasc only a
+* few mV and it then drifts slowly through the stack.
+xcf1 vcasc gnd cap_cmim w=100u l=100u                       ; 15 pF each
+xcf2 vcasc gnd cap_cmim w=100u l=100u
+xcf3 vcasc gnd cap_cmim w=100u l=100u
+xcf4 vcasc gnd cap_cmim w=100u l=100u
+
+* wire-load estimates
+cwip nip gnd 5f
+cwin nin gnd 5f
+cwqp nqp gnd 5f
+cwqn nqn gnd 5f
+cwpump vpump gnd 20f
+.ends casc_bias

@@ -5,7 +5,7 @@
 * bias
 xbias vdd vddhv gnd en ivcm icasc bias_core
 xvcm vdd gnd ivcm vcm vcm_ref
-xcasc vddhv gnd icasc vcasc casc_bias
+xcasc vdd vddhv gnd en icasc vcm loip loin loqp loqn vcasc casc_bias
 
 * segment enables
 xenable vdd gnd en g1 g2 g4 s0 s1 s2 s4 seg_enable

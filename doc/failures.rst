@@ -83,3 +83,43 @@ above vddhv, and the HV rail then read -0.37 mA, current into the supply, for
 its first few nanoseconds. The same circuit started fresh with the LO at 0 V
 reads 0.098 mA at once. vcasc settles in about 50 ns, so the bench now reads
 the idle current from 90 to 100 ns of the second transient.
+
+Charge pump with no path up from vddhv
+--------------------------------------
+The first pump had only its cross-coupled switches between vddhv, the flying
+caps and vpump. With the LO pins low at the operating point nothing lifted
+vpump, and the block bench at tt started from vpump at 0.10 V and vcasc at
+0.10 V. An sg13_hv diode from vddhv now precharges vpump and each flying node
+to vddhv less a threshold, so the pump starts from there and vpump rests near
+0.7 V without the LO.
+
+Pump switches starved by body effect
+------------------------------------
+With 4 um switches and 200 fF flying caps, vpump reached only 1.99 V at tt
+400 ns after the LO started in the block bench, against 2.46 V planned, and
+took about 60 ns per step of the ramp. The flying node's low level stayed
+0.14 V below vddhv. The charging sg13_hv NMOS has its source on vddhv and its
+body on ground, so its threshold is about 0.9 V at tt and near 1 V at slow,
+while its gate swing is only vdd. The switches are now 10 um in two fingers on
+300 fF caps, and the pump runs near vddhv + 0.6 vdd rather than vddhv + 0.8 vdd.
+The whole-circuit decks start vpump there through an .ic.
+
+Level stack offset from the bias current
+----------------------------------------
+The first level stack added its crest and saturation margin as an rppd drop
+carried by half of the bias_core current. The operating point of the block
+bench put the transconductor's drain level at 0.42, 0.65 and 0.92 V at slow,
+tt and fast (vcasc 1.38, 1.69 and 2.05 V). The bias current moves from 58 to
+147 uA over the corners, and the drop followed it, so fast would have held the
+off transconductor's drain above 1.0 V. The drop is now a wide sg13_lv diode
+in weak inversion with a small rppd, and the drain level reads 0.61, 0.62 and
+0.65 V (vcasc 1.61, 1.65 and 1.74 V).
+
+Mirror ratio off between finger widths
+--------------------------------------
+The vpump reference branch carried 4.6 uA at slow instead of 7.3 uA, and the
+stack current fell to 0.32 of the bias current at slow against 0.50 at fast.
+Its sink had one 2 um finger and its diode 4 um fingers, and in weak inversion
+the sg13_lv threshold shift between finger widths moves the current by tens
+of percent. Every NMOS of the mirror now has 4 um fingers, and every PMOS
+8 um.

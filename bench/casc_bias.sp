@@ -1,0 +1,344 @@
+Cascode gate bias on a mixer cascode load, pump started by the LO
+.include circuit/bias_core.sp
+.include circuit/vcm_ref.sp
+.include circuit/casc_bias.sp
+
+.param flo=2e9 tlo={1/flo} t_start=5n t_settled=1.5u t_en_off=1.52u t_end=1.6u
+.csparam t_start={t_start} t_settled={t_settled} t_end={t_end} vdd_level={vdd}
+
+* mixer load stand-in, one switched pair of one path at eight units
+* Both sides of the pair are merged, so a group holds 16 unit cascodes (1.2 mm
+* of gate). Four groups, one per LO phase, give the mixer's 4.8 mm, and two of
+* them conduct at any time. LO low leaves the switched node high, as in the mixer.
+.subckt mixer_group vdd vddhv gnd vcasc bias drive
+xcascode vddhv vcasc drain gnd sg13_hv_nmos w=1200u l=0.45u ng=96
+xgm drain bias deg gnd sg13_lv_nmos w=1024u l=0.3u ng=128
+xdeg deg sw gnd rppd w=64u l=1.9u
+xswn sw drive gnd gnd sg13_lv_nmos w=256u l=0.13u ng=32
+xswp sw drive vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
+.ends mixer_group
+
+* supplies through 1 ohm, the block's own pins through 0 V probes
+vlv lvsource 0 {vdd}
+rlv lvsource vdd 1
+vhv hvsource 0 {vddhv}
+rhv hvsource vddhv 1
+vpvdd vdd vddc 0
+vpvddhv vddhv hvc 0
+ven en_source 0 pwl(0 {vdd} {t_en_off} {vdd} {t_en_off+1n} 0)
+ren en_source en 1k
+
+* LO from t_start, 25 ps edges through 100 ohm
+vloip nloip 0 pulse(0 {vdd} {t_start} 25p 25p {tlo/2-25p} {tlo})
+vloin nloin 0 pulse(0 {vdd} {t_start+tlo/2} 25p 25p {tlo/2-25p} {tlo})
+vloqp nloqp 0 pulse(0 {vdd} {t_start+tlo/4} 25p 25p {tlo/2-25p} {tlo})
+vloqn nloqn 0 pulse(0 {vdd} {t_start+3*tlo/4} 25p 25p {tlo/2-25p} {tlo})
+rloip nloip loip 100
+rloin nloin loin 100
+rloqp nloqp loqp 100
+rloqn nloqn loqn 100
+
+* bias blocks as on the chip
+xbias vdd vddhv 0 en ivcm icasc bias_core
+xvcm vdd 0 ivcm vcm vcm_ref
+xcasc vddc hvc 0 en icasc vcm loip loin loqp loqn casc casc_bias
+
+* load, gates on vcm through the baseband source, switches on copies of the LO
+ecm cm 0 vcm 0 1
+rbias cm gmbias 25
+vgip ngip 0 pulse(0 {vdd} {t_start} 25p 25p {tlo/2-25p} {tlo})
+vgin ngin 0 pulse(0 {vdd} {t_start+tlo/2} 25p 25p {tlo/2-25p} {tlo})
+vgqp ngqp 0 pulse(0 {vdd} {t_start+tlo/4} 25p 25p {tlo/2-25p} {tlo})
+vgqn ngqn 0 pulse(0 {vdd} {t_start+3*tlo/4} 25p 25p {tlo/2-25p} {tlo})
+rgip ngip gip 25
+rgin ngin gin 25
+rgqp ngqp gqp 25
+rgqn ngqn gqn 25
+xgip vdd vddhv 0 casc gmbias gip mixer_group
+xgin vdd vddhv 0 casc gmbias gin mixer_group
+xgqp vdd vddhv 0 casc gmbias gqp mixer_group
+xgqn vdd vddhv 0 casc gmbias gqn mixer_group
+
+.control
+set num_threads=1
+save v(en) v(icasc) v(loin) v(loip) v(loqn) v(loqp) v(vcm) v(vddc) v(xcasc.din) v(xcasc.dip) v(xcasc.dqn) v(xcasc.dqp) v(xcasc.enb) v(xcasc.hvlow) v(xcasc.nref) v(xcasc.pcas) v(xcasc.run) v(xcasc.runmid) v(xcasc.s1) v(xcasc.stop) v(xcasc.x) v(xcasc.xckin.gated) v(xcasc.xckin.gatedb) v(xcasc.xckin.lob) v(xcasc.xckin.mid) v(xcasc.xckip.gated) v(xcasc.xckip.gatedb) v(xcasc.xckip.lob) v(xcasc.xckip.mid) v(xcasc.xckqn.gated) v(xcasc.xckqn.gatedb) v(xcasc.xckqn.lob) v(xcasc.xckqn.mid) v(xcasc.xckqp.gated) v(xcasc.xckqp.gatedb) v(xcasc.xckqp.lob) v(xcasc.xckqp.mid)
+save v(xcasc.vpump) v(casc) i(vpvdd) i(vpvddhv) i(vhv) v(vddhv)
+
+* worst voltage between any two terminals, sample by sample
+define emax(a, b) (a + b + abs(a - b)) / 2
+define emin(a, b) (a + b - abs(a - b)) / 2
+define spread(d, g, s, b) emax(emax(d, g), emax(s, b)) - emin(emin(d, g), emin(s, b))
+
+* LO start, settled operation, then en low for the last 80 ns
+tran 10p $&t_end 0 10p
+
+let vp = v(xcasc.vpump)
+let vc = v(casc)
+let t_from = t_settled - 20e-9
+meas tran vpump avg v(xcasc.vpump) from=$&t_from to=$&t_settled
+meas tran vcasc avg v(casc) from=$&t_from to=$&t_settled
+meas tran i_vdd avg i(vpvdd) from=$&t_from to=$&t_settled
+meas tran i_vddhv avg i(vpvddhv) from=$&t_from to=$&t_settled
+meas tran vddhv_level avg v(vddhv) from=$&t_from to=$&t_settled
+let block_vdd_ua = 1e6 * i_vdd
+let block_vddhv_ua = 1e6 * i_vddhv
+let block_uw = 1e6 * (vdd_level * i_vdd + vddhv_level * i_vddhv)
+
+* settling after the LO starts: last sample outside 20 mV (vpump) or 2 mV (vcasc)
+let index = vector(length(time))
+let running = (time gt t_start) * (time le t_settled)
+let k = vecmax(index * running * (abs(vp - vpump) gt 20e-3))
+let vpump_settle_ns = 1e9 * (time[k] - t_start)
+let k = vecmax(index * running * (abs(vc - vcasc) gt 2e-3))
+let vcasc_settle_ns = 1e9 * (time[k] - t_start)
+
+* ripple over the last four LO periods
+let last = (time gt (t_settled - 2e-9)) * (time le t_settled)
+let vcasc_ripple_mv = 1000 * (vecmax(vc * last - 100 * (1 - last)) - vecmin(vc * last + 100 * (1 - last)))
+let vpump_run = vecmax(vp)
+print vpump vcasc vpump_settle_ns vcasc_settle_ns vcasc_ripple_mv block_vdd_ua block_vddhv_ua block_uw
+
+* every sg13_lv device of the block
+let lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)))
+let lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0))
+let lv_xenp_v = vecmax(spread(v(xcasc.enb),v(en),v(vddc),v(vddc)))
+let lv_xrna_v = vecmax(spread(v(xcasc.run),v(xcasc.enb),0,0))
+let lv_xrnb_v = vecmax(spread(v(xcasc.run),v(xcasc.hvlow),0,0))
+let lv_xrpa_v = vecmax(spread(v(xcasc.runmid),v(xcasc.hvlow),v(vddc),v(vddc)))
+let lv_xrpb_v = vecmax(spread(v(xcasc.run),v(xcasc.enb),v(xcasc.runmid),v(vddc)))
+let lv_xstn_v = vecmax(spread(v(xcasc.stop),v(xcasc.run),0,0))
+let lv_xstp_v = vecmax(spread(v(xcasc.stop),v(xcasc.run),v(vddc),v(vddc)))
+let lv_xref_v = vecmax(spread(v(icasc),v(icasc),v(vddc),v(vddc)))
+let lv_xrefn_v = vecmax(spread(v(xcasc.nref),v(icasc),v(vddc),v(vddc)))
+let lv_xnd_v = vecmax(spread(v(xcasc.nref),v(xcasc.nref),0,0))
+let lv_xnsink_v = vecmax(spread(v(xcasc.s1),v(xcasc.nref),0,0))
+let lv_xnpump_v = vecmax(spread(v(xcasc.pcas),v(xcasc.nref),0,0))
+let lv_xfol_v = vecmax(spread(v(vddc),v(vcm),v(xcasc.s1),0))
+let lv_xshift_v = vecmax(spread(v(xcasc.x),v(xcasc.x),v(xcasc.s1),0))
+let lv_xckip_xinn_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),0,0))
+let lv_xckip_xinp_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),v(vddc),v(vddc)))
+let lv_xckip_xnan_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.xckip.lob),0,0))
+let lv_xckip_xnbn_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.stop),0,0))
+let lv_xckip_xnap_v = vecmax(spread(v(xcasc.xckip.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckip_xnbp_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.xckip.lob),v(xcasc.xckip.mid),v(vddc)))
+let lv_xckip_xd1n_v = vecmax(spread(v(xcasc.xckip.gatedb),v(xcasc.xckip.gated),0,0))
+let lv_xckip_xd1p_v = vecmax(spread(v(xcasc.xckip.gatedb),v(xcasc.xckip.gated),v(vddc),v(vddc)))
+let lv_xckip_xd2n_v = vecmax(spread(v(xcasc.dip),v(xcasc.xckip.gatedb),0,0))
+let lv_xckip_xd2p_v = vecmax(spread(v(xcasc.dip),v(xcasc.xckip.gatedb),v(vddc),v(vddc)))
+let lv_xckin_xinn_v = vecmax(spread(v(xcasc.xckin.lob),v(loin),0,0))
+let lv_xckin_xinp_v = vecmax(spread(v(xcasc.xckin.lob),v(loin),v(vddc),v(vddc)))
+let lv_xckin_xnan_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.xckin.lob),0,0))
+let lv_xckin_xnbn_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.stop),0,0))
+let lv_xckin_xnap_v = vecmax(spread(v(xcasc.xckin.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckin_xnbp_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.xckin.lob),v(xcasc.xckin.mid),v(vddc)))
+let lv_xckin_xd1n_v = vecmax(spread(v(xcasc.xckin.gatedb),v(xcasc.xckin.gated),0,0))
+let lv_xckin_xd1p_v = vecmax(spread(v(xcasc.xckin.gatedb),v(xcasc.xckin.gated),v(vddc),v(vddc)))
+let lv_xckin_xd2n_v = vecmax(spread(v(xcasc.din),v(xcasc.xckin.gatedb),0,0))
+let lv_xckin_xd2p_v = vecmax(spread(v(xcasc.din),v(xcasc.xckin.gatedb),v(vddc),v(vddc)))
+let lv_xckqp_xinn_v = vecmax(spread(v(xcasc.xckqp.lob),v(loqp),0,0))
+let lv_xckqp_xinp_v = vecmax(spread(v(xcasc.xckqp.lob),v(loqp),v(vddc),v(vddc)))
+let lv_xckqp_xnan_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.xckqp.lob),0,0))
+let lv_xckqp_xnbn_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.stop),0,0))
+let lv_xckqp_xnap_v = vecmax(spread(v(xcasc.xckqp.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckqp_xnbp_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.xckqp.lob),v(xcasc.xckqp.mid),v(vddc)))
+let lv_xckqp_xd1n_v = vecmax(spread(v(xcasc.xckqp.gatedb),v(xcasc.xckqp.gated),0,0))
+let lv_xckqp_xd1p_v = vecmax(spread(v(xcasc.xckqp.gatedb),v(xcasc.xckqp.gated),v(vddc),v(vddc)))
+let lv_xckqp_xd2n_v = vecmax(spread(v(xcasc.dqp),v(xcasc.xckqp.gatedb),0,0))
+let lv_xckqp_xd2p_v = vecmax(spread(v(xcasc.dqp),v(xcasc.xckqp.gatedb),v(vddc),v(vddc)))
+let lv_xckqn_xinn_v = vecmax(spread(v(xcasc.xckqn.lob),v(loqn),0,0))
+let lv_xckqn_xinp_v = vecmax(spread(v(xcasc.xckqn.lob),v(loqn),v(vddc),v(vddc)))
+let lv_xckqn_xnan_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.xckqn.lob),0,0))
+let lv_xckqn_xnbn_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.stop),0,0))
+let lv_xckqn_xnap_v = vecmax(spread(v(xcasc.xckqn.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckqn_xnbp_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.xckqn.lob),v(xcasc.xckqn.mid),v(vddc)))
+let lv_xckqn_xd1n_v = vecmax(spread(v(xcasc.xckqn.gatedb),v(xcasc.xckqn.gated),0,0))
+let lv_xckqn_xd1p_v = vecmax(spread(v(xcasc.xckqn.gatedb),v(xcasc.xckqn.gated),v(vddc),v(vddc)))
+let lv_xckqn_xd2n_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),0,0))
+let lv_xckqn_xd2p_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),v(vddc),v(vddc)))
+
+* vddhv missing with vdd up, en high and the LO running from the start
+alterparam t_start = 0
+reset
+alter vhv dc = 0
+tran 10p 100n 0 10p
+meas tran dead_vddhv avg i(vhv) from=50n to=100n
+meas tran dead_vcasc avg v(casc) from=50n to=100n
+meas tran dead_vpump avg v(xcasc.vpump) from=50n to=100n
+let dead_vddhv_ma = 1000 * dead_vddhv
+let vpump_max = emax(vecmax(v(xcasc.vpump)), tran1.vpump_run)
+print dead_vddhv_ma dead_vcasc dead_vpump vpump_max
+
+* worst of both runs
+let lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)))
+let lv_xhvpull_v = emax(lv_xhvpull_v, tran1.lv_xhvpull_v)
+let lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0))
+let lv_xenn_v = emax(lv_xenn_v, tran1.lv_xenn_v)
+let lv_xenp_v = vecmax(spread(v(xcasc.enb),v(en),v(vddc),v(vddc)))
+let lv_xenp_v = emax(lv_xenp_v, tran1.lv_xenp_v)
+let lv_xrna_v = vecmax(spread(v(xcasc.run),v(xcasc.enb),0,0))
+let lv_xrna_v = emax(lv_xrna_v, tran1.lv_xrna_v)
+let lv_xrnb_v = vecmax(spread(v(xcasc.run),v(xcasc.hvlow),0,0))
+let lv_xrnb_v = emax(lv_xrnb_v, tran1.lv_xrnb_v)
+let lv_xrpa_v = vecmax(spread(v(xcasc.runmid),v(xcasc.hvlow),v(vddc),v(vddc)))
+let lv_xrpa_v = emax(lv_xrpa_v, tran1.lv_xrpa_v)
+let lv_xrpb_v = vecmax(spread(v(xcasc.run),v(xcasc.enb),v(xcasc.runmid),v(vddc)))
+let lv_xrpb_v = emax(lv_xrpb_v, tran1.lv_xrpb_v)
+let lv_xstn_v = vecmax(spread(v(xcasc.stop),v(xcasc.run),0,0))
+let lv_xstn_v = emax(lv_xstn_v, tran1.lv_xstn_v)
+let lv_xstp_v = vecmax(spread(v(xcasc.stop),v(xcasc.run),v(vddc),v(vddc)))
+let lv_xstp_v = emax(lv_xstp_v, tran1.lv_xstp_v)
+let lv_xref_v = vecmax(spread(v(icasc),v(icasc),v(vddc),v(vddc)))
+let lv_xref_v = emax(lv_xref_v, tran1.lv_xref_v)
+let lv_xrefn_v = vecmax(spread(v(xcasc.nref),v(icasc),v(vddc),v(vddc)))
+let lv_xrefn_v = emax(lv_xrefn_v, tran1.lv_xrefn_v)
+let lv_xnd_v = vecmax(spread(v(xcasc.nref),v(xcasc.nref),0,0))
+let lv_xnd_v = emax(lv_xnd_v, tran1.lv_xnd_v)
+let lv_xnsink_v = vecmax(spread(v(xcasc.s1),v(xcasc.nref),0,0))
+let lv_xnsink_v = emax(lv_xnsink_v, tran1.lv_xnsink_v)
+let lv_xnpump_v = vecmax(spread(v(xcasc.pcas),v(xcasc.nref),0,0))
+let lv_xnpump_v = emax(lv_xnpump_v, tran1.lv_xnpump_v)
+let lv_xfol_v = vecmax(spread(v(vddc),v(vcm),v(xcasc.s1),0))
+let lv_xfol_v = emax(lv_xfol_v, tran1.lv_xfol_v)
+let lv_xshift_v = vecmax(spread(v(xcasc.x),v(xcasc.x),v(xcasc.s1),0))
+let lv_xshift_v = emax(lv_xshift_v, tran1.lv_xshift_v)
+let lv_xckip_xinn_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),0,0))
+let lv_xckip_xinn_v = emax(lv_xckip_xinn_v, tran1.lv_xckip_xinn_v)
+let lv_xckip_xinp_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),v(vddc),v(vddc)))
+let lv_xckip_xinp_v = emax(lv_xckip_xinp_v, tran1.lv_xckip_xinp_v)
+let lv_xckip_xnan_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.xckip.lob),0,0))
+let lv_xckip_xnan_v = emax(lv_xckip_xnan_v, tran1.lv_xckip_xnan_v)
+let lv_xckip_xnbn_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.stop),0,0))
+let lv_xckip_xnbn_v = emax(lv_xckip_xnbn_v, tran1.lv_xckip_xnbn_v)
+let lv_xckip_xnap_v = vecmax(spread(v(xcasc.xckip.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckip_xnap_v = emax(lv_xckip_xnap_v, tran1.lv_xckip_xnap_v)
+let lv_xckip_xnbp_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.xckip.lob),v(xcasc.xckip.mid),v(vddc)))
+let lv_xckip_xnbp_v = emax(lv_xckip_xnbp_v, tran1.lv_xckip_xnbp_v)
+let lv_xckip_xd1n_v = vecmax(spread(v(xcasc.xckip.gatedb),v(xcasc.xckip.gated),0,0))
+let lv_xckip_xd1n_v = emax(lv_xckip_xd1n_v, tran1.lv_xckip_xd1n_v)
+let lv_xckip_xd1p_v = vecmax(spread(v(xcasc.xckip.gatedb),v(xcasc.xckip.gated),v(vddc),v(vddc)))
+let lv_xckip_xd1p_v = emax(lv_xckip_xd1p_v, tran1.lv_xckip_xd1p_v)
+let lv_xckip_xd2n_v = vecmax(spread(v(xcasc.dip),v(xcasc.xckip.gatedb),0,0))
+let lv_xckip_xd2n_v = emax(lv_xckip_xd2n_v, tran1.lv_xckip_xd2n_v)
+let lv_xckip_xd2p_v = vecmax(spread(v(xcasc.dip),v(xcasc.xckip.gatedb),v(vddc),v(vddc)))
+let lv_xckip_xd2p_v = emax(lv_xckip_xd2p_v, tran1.lv_xckip_xd2p_v)
+let lv_xckin_xinn_v = vecmax(spread(v(xcasc.xckin.lob),v(loin),0,0))
+let lv_xckin_xinn_v = emax(lv_xckin_xinn_v, tran1.lv_xckin_xinn_v)
+let lv_xckin_xinp_v = vecmax(spread(v(xcasc.xckin.lob),v(loin),v(vddc),v(vddc)))
+let lv_xckin_xinp_v = emax(lv_xckin_xinp_v, tran1.lv_xckin_xinp_v)
+let lv_xckin_xnan_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.xckin.lob),0,0))
+let lv_xckin_xnan_v = emax(lv_xckin_xnan_v, tran1.lv_xckin_xnan_v)
+let lv_xckin_xnbn_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.stop),0,0))
+let lv_xckin_xnbn_v = emax(lv_xckin_xnbn_v, tran1.lv_xckin_xnbn_v)
+let lv_xckin_xnap_v = vecmax(spread(v(xcasc.xckin.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckin_xnap_v = emax(lv_xckin_xnap_v, tran1.lv_xckin_xnap_v)
+let lv_xckin_xnbp_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.xckin.lob),v(xcasc.xckin.mid),v(vddc)))
+let lv_xckin_xnbp_v = emax(lv_xckin_xnbp_v, tran1.lv_xckin_xnbp_v)
+let lv_xckin_xd1n_v = vecmax(spread(v(xcasc.xckin.gatedb),v(xcasc.xckin.gated),0,0))
+let lv_xckin_xd1n_v = emax(lv_xckin_xd1n_v, tran1.lv_xckin_xd1n_v)
+let lv_xckin_xd1p_v = vecmax(spread(v(xcasc.xckin.gatedb),v(xcasc.xckin.gated),v(vddc),v(vddc)))
+let lv_xckin_xd1p_v = emax(lv_xckin_xd1p_v, tran1.lv_xckin_xd1p_v)
+let lv_xckin_xd2n_v = vecmax(spread(v(xcasc.din),v(xcasc.xckin.gatedb),0,0))
+let lv_xckin_xd2n_v = emax(lv_xckin_xd2n_v, tran1.lv_xckin_xd2n_v)
+let lv_xckin_xd2p_v = vecmax(spread(v(xcasc.din),v(xcasc.xckin.gatedb),v(vddc),v(vddc)))
+let lv_xckin_xd2p_v = emax(lv_xckin_xd2p_v, tran1.lv_xckin_xd2p_v)
+let lv_xckqp_xinn_v = vecmax(spread(v(xcasc.xckqp.lob),v(loqp),0,0))
+let lv_xckqp_xinn_v = emax(lv_xckqp_xinn_v, tran1.lv_xckqp_xinn_v)
+let lv_xckqp_xinp_v = vecmax(spread(v(xcasc.xckqp.lob),v(loqp),v(vddc),v(vddc)))
+let lv_xckqp_xinp_v = emax(lv_xckqp_xinp_v, tran1.lv_xckqp_xinp_v)
+let lv_xckqp_xnan_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.xckqp.lob),0,0))
+let lv_xckqp_xnan_v = emax(lv_xckqp_xnan_v, tran1.lv_xckqp_xnan_v)
+let lv_xckqp_xnbn_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.stop),0,0))
+let lv_xckqp_xnbn_v = emax(lv_xckqp_xnbn_v, tran1.lv_xckqp_xnbn_v)
+let lv_xckqp_xnap_v = vecmax(spread(v(xcasc.xckqp.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckqp_xnap_v = emax(lv_xckqp_xnap_v, tran1.lv_xckqp_xnap_v)
+let lv_xckqp_xnbp_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.xckqp.lob),v(xcasc.xckqp.mid),v(vddc)))
+let lv_xckqp_xnbp_v = emax(lv_xckqp_xnbp_v, tran1.lv_xckqp_xnbp_v)
+let lv_xckqp_xd1n_v = vecmax(spread(v(xcasc.xckqp.gatedb),v(xcasc.xckqp.gated),0,0))
+let lv_xckqp_xd1n_v = emax(lv_xckqp_xd1n_v, tran1.lv_xckqp_xd1n_v)
+let lv_xckqp_xd1p_v = vecmax(spread(v(xcasc.xckqp.gatedb),v(xcasc.xckqp.gated),v(vddc),v(vddc)))
+let lv_xckqp_xd1p_v = emax(lv_xckqp_xd1p_v, tran1.lv_xckqp_xd1p_v)
+let lv_xckqp_xd2n_v = vecmax(spread(v(xcasc.dqp),v(xcasc.xckqp.gatedb),0,0))
+let lv_xckqp_xd2n_v = emax(lv_xckqp_xd2n_v, tran1.lv_xckqp_xd2n_v)
+let lv_xckqp_xd2p_v = vecmax(spread(v(xcasc.dqp),v(xcasc.xckqp.gatedb),v(vddc),v(vddc)))
+let lv_xckqp_xd2p_v = emax(lv_xckqp_xd2p_v, tran1.lv_xckqp_xd2p_v)
+let lv_xckqn_xinn_v = vecmax(spread(v(xcasc.xckqn.lob),v(loqn),0,0))
+let lv_xckqn_xinn_v = emax(lv_xckqn_xinn_v, tran1.lv_xckqn_xinn_v)
+let lv_xckqn_xinp_v = vecmax(spread(v(xcasc.xckqn.lob),v(loqn),v(vddc),v(vddc)))
+let lv_xckqn_xinp_v = emax(lv_xckqn_xinp_v, tran1.lv_xckqn_xinp_v)
+let lv_xckqn_xnan_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.xckqn.lob),0,0))
+let lv_xckqn_xnan_v = emax(lv_xckqn_xnan_v, tran1.lv_xckqn_xnan_v)
+let lv_xckqn_xnbn_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.stop),0,0))
+let lv_xckqn_xnbn_v = emax(lv_xckqn_xnbn_v, tran1.lv_xckqn_xnbn_v)
+let lv_xckqn_xnap_v = vecmax(spread(v(xcasc.xckqn.mid),v(xcasc.stop),v(vddc),v(vddc)))
+let lv_xckqn_xnap_v = emax(lv_xckqn_xnap_v, tran1.lv_xckqn_xnap_v)
+let lv_xckqn_xnbp_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.xckqn.lob),v(xcasc.xckqn.mid),v(vddc)))
+let lv_xckqn_xnbp_v = emax(lv_xckqn_xnbp_v, tran1.lv_xckqn_xnbp_v)
+let lv_xckqn_xd1n_v = vecmax(spread(v(xcasc.xckqn.gatedb),v(xcasc.xckqn.gated),0,0))
+let lv_xckqn_xd1n_v = emax(lv_xckqn_xd1n_v, tran1.lv_xckqn_xd1n_v)
+let lv_xckqn_xd1p_v = vecmax(spread(v(xcasc.xckqn.gatedb),v(xcasc.xckqn.gated),v(vddc),v(vddc)))
+let lv_xckqn_xd1p_v = emax(lv_xckqn_xd1p_v, tran1.lv_xckqn_xd1p_v)
+let lv_xckqn_xd2n_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),0,0))
+let lv_xckqn_xd2n_v = emax(lv_xckqn_xd2n_v, tran1.lv_xckqn_xd2n_v)
+let lv_xckqn_xd2p_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),v(vddc),v(vddc)))
+let lv_xckqn_xd2p_v = emax(lv_xckqn_xd2p_v, tran1.lv_xckqn_xd2p_v)
+let lv_worst_v = 0
+let lv_worst_v = emax(lv_worst_v, lv_xhvpull_v)
+let lv_worst_v = emax(lv_worst_v, lv_xenn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xenp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xrna_v)
+let lv_worst_v = emax(lv_worst_v, lv_xrnb_v)
+let lv_worst_v = emax(lv_worst_v, lv_xrpa_v)
+let lv_worst_v = emax(lv_worst_v, lv_xrpb_v)
+let lv_worst_v = emax(lv_worst_v, lv_xstn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xstp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xref_v)
+let lv_worst_v = emax(lv_worst_v, lv_xrefn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnd_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnsink_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnpump_v)
+let lv_worst_v = emax(lv_worst_v, lv_xfol_v)
+let lv_worst_v = emax(lv_worst_v, lv_xshift_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xinn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xinp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xnan_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xnbn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xnap_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xnbp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xd1n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xd1p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xd2n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckip_xd2p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xinn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xinp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xnan_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xnbn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xnap_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xnbp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xd1n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xd1p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xd2n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckin_xd2p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xinn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xinp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xnan_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xnbn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xnap_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xnbp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xd1n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xd1p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xd2n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqp_xd2p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xinn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xinp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xnan_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xnbn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xnap_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xnbp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd1n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd1p_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd2n_v)
+let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd2p_v)
+print lv_xhvpull_v lv_xenn_v lv_xenp_v lv_xrna_v lv_xrnb_v lv_xrpa_v lv_xrpb_v lv_xstn_v lv_xstp_v lv_xref_v lv_xrefn_v lv_xnd_v lv_xnsink_v lv_xnpump_v lv_xfol_v lv_xshift_v lv_xckip_xinn_v lv_xckip_xinp_v lv_xckip_xnan_v lv_xckip_xnbn_v lv_xckip_xnap_v lv_xckip_xnbp_v lv_xckip_xd1n_v lv_xckip_xd1p_v lv_xckip_xd2n_v lv_xckip_xd2p_v lv_xckin_xinn_v lv_xckin_xinp_v lv_xckin_xnan_v lv_xckin_xnbn_v lv_xckin_xnap_v lv_xckin_xnbp_v lv_xckin_xd1n_v lv_xckin_xd1p_v lv_xckin_xd2n_v lv_xckin_xd2p_v lv_xckqp_xinn_v lv_xckqp_xinp_v lv_xckqp_xnan_v lv_xckqp_xnbn_v lv_xckqp_xnap_v lv_xckqp_xnbp_v lv_xckqp_xd1n_v lv_xckqp_xd1p_v lv_xckqp_xd2n_v lv_xckqp_xd2p_v lv_xckqn_xinn_v lv_xckqn_xinp_v lv_xckqn_xnan_v lv_xckqn_xnbn_v lv_xckqn_xnap_v lv_xckqn_xnbp_v lv_xckqn_xd1n_v lv_xckqn_xd1p_v lv_xckqn_xd2n_v lv_xckqn_xd2p_v 
+print lv_worst_v
+.endc
+.end

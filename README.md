@@ -8,13 +8,15 @@ Each path (I and Q) is a double-balanced switched-transconductance mixer. A unit
 
 Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set of devices at k times the unit width so that every segment takes its own mismatch draw. Segment 0 is on with en, and g1, g2 and g4 add the others, which gives gain steps of 6 dB over 18 dB. A disabled segment's LO gate holds its drive line low, which leaves both of its switched nodes high, and LO pins held low do the same for every segment.
 
+The cascode gate sits above vddhv. A two-phase charge pump, clocked from all four LO pins through equal buffers, lifts vddhv to a rail vpump, and a level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm. The pump runs only while en is high and vddhv is present. Without the LO, vpump and vcasc fall and the mixer is off anyway.
+
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, biased from a beta multiplier, and the baseband filter's common-mode loop holds its outputs there.
 
 | Block | File | Contents |
 |---|---|---|
 | bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, output mirrors |
 | vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
-| casc_bias | circuit/casc_bias.sp | cascode gate 20 mV below vddhv, held by 20 pF of MIM |
+| casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump, level stack from vcm, 60 pF of MIM |
 | seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
 | lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
 | mixer_path | circuit/mixer_path.sp | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit |
@@ -35,11 +37,12 @@ The transconductor current is set by the gate common mode. vcm_ref outputs the g
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The vcasc filter takes about 1 us to charge after the LO starts, so the whole-circuit decks start vpump near its running level with an .ic and print the change of vcasc over the record.
 
 | Bench | File | Prints |
 |---|---|---|
-| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, and the idle currents with the LO pins at 0 V |
+| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, vpump, vcasc, dvcasc_mv, and the idle currents with the LO pins at 0 V |
+| casc | bench/casc_bias.sp | vpump, vcasc and their settling after the LO starts, vcasc ripple, block supply current, the worst voltage across each sg13_lv device, vpump_max, dead_vddhv_ma (vddhv at 0 V with the LO running) |
 | gain | bench/gain.tcl | the tone bench at 1, 2, 4 and 8 units: step_1_2_db, step_2_4_db, step_4_8_db, range_db |
 | noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states |
 | startup | bench/startup.sp | start_ns, worst of fast and 1 ms ramps in either order and en toggled |
