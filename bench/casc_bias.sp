@@ -92,11 +92,16 @@ let vpump_settle_ns = 1e9 * (time[k] - t_start)
 let k = vecmax(index * running * (abs(vc - vcasc) gt 2e-3))
 let vcasc_settle_ns = 1e9 * (time[k] - t_start)
 
+* 1 when both settled inside the window, 0 when the settling times above only
+* mark its end
+let window_ns = 1e9 * (t_settled - t_start) - 20
+let settled = (vpump_settle_ns lt window_ns) * (vcasc_settle_ns lt window_ns)
+
 * ripple over the last four LO periods
 let last = (time gt (t_settled - 2e-9)) * (time le t_settled)
 let vcasc_ripple_mv = 1000 * (vecmax(vc * last - 100 * (1 - last)) - vecmin(vc * last + 100 * (1 - last)))
 let vpump_run = vecmax(vp)
-print vpump vcasc vpump_settle_ns vcasc_settle_ns vcasc_ripple_mv block_vdd_ua block_vddhv_ua block_uw
+print vpump vcasc vpump_settle_ns vcasc_settle_ns settled vcasc_ripple_mv block_vdd_ua block_vddhv_ua block_uw
 
 * every sg13_lv device of the block
 let lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)))

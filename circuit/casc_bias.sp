@@ -1,4 +1,4 @@
-* Boosted cascode gate bias: LO-clocked charge pump and ground-referenced level stack
+* Cascode gate bias above vddhv, from an LO-clocked charge pump
 
 * One phase of the pump clock. Every LO pin sees the same input inverter.
 .subckt casc_clock vdd gnd lo stop drive
@@ -69,19 +69,21 @@ xpreqn vddhv vddhv nqn gnd sg13_hv_nmos w=0.5u l=0.45u
 * bias current
 xref ibias ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4             ; takes the bias_core current, about 100 uA
 xrefn nref ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=2             ; half
-xnd nref nref gnd gnd sg13_lv_nmos w=16u l=0.5u ng=4
+xnd nref nref gnd gnd sg13_lv_nmos w=16u l=0.5u ng=4              ; 4 um fingers in every NMOS of the mirror
 xnsink s1 nref gnd gnd sg13_lv_nmos w=32u l=0.5u ng=8              ; twice the stack current, wide for headroom at s1
 xnpump pcas nref gnd gnd sg13_lv_nmos w=4u l=0.5u             ; an eighth, for the vpump mirror
 xnpcas pg vdd pcas gnd sg13_hv_nmos w=10u l=0.45u            ; keeps vpump off the LV sink
-xpd pg pg vpump vpump sg13_hv_pmos w=8u l=1u
+xpd pg pg vpump vpump sg13_hv_pmos w=8u l=1u                ; one 8 um finger, as in xpo
 xpo vcasc pg vpump vpump sg13_hv_pmos w=32u l=1u ng=4             ; stack current, four times xpd
 
 * level stack
-* s1 sits one threshold below vcm, the drop of xoffset adds the crest and the
-* saturation margin, and xrep adds a cascode Vgs at the crest current density.
-xfol vdd vcm s1 gnd sg13_lv_nmos w=16u l=0.3u ng=2                ; one 8 um finger as in the transconductor
-xshift x x s1 gnd sg13_lv_nmos w=40u l=0.3u ng=5
-xrep vcasc vcasc x gnd sg13_hv_nmos w=3u l=0.45u            ; 1/25 of a 75 um unit cascode at 1/25 of its crest current
+* s1 sits one LV threshold below vcm. xshift adds back the crest and the
+* saturation margin, so x is the transconductor's drain level, and xrep adds
+* one cascode Vgs on top. An rppd drop carried by the bias current was tried
+* for the shift and moved 0.4 V over the corners.
+xfol vdd vcm s1 gnd sg13_lv_nmos w=16u l=0.3u ng=2                ; 8 um fingers and L as in the transconductor
+xshift x x s1 gnd sg13_lv_nmos w=40u l=0.3u ng=5                  ; weak inversion, about 0.35 V nearly flat over corners
+xrep vcasc vcasc x gnd sg13_hv_nmos w=3u l=0.45u            ; about the crest current density of a 75 um unit cascode
 
 * filter
 * Large, so the charge that the cascodes take at LO start moves vcasc only a

@@ -107,19 +107,49 @@ The whole-circuit decks start vpump there through an .ic.
 Level stack offset from the bias current
 ----------------------------------------
 The first level stack added its crest and saturation margin as an rppd drop
-carried by half of the bias_core current. The operating point of the block
-bench put the transconductor's drain level at 0.42, 0.65 and 0.92 V at slow,
-tt and fast (vcasc 1.38, 1.69 and 2.05 V). The bias current moves from 58 to
-147 uA over the corners, and the drop followed it, so fast would have held the
-off transconductor's drain above 1.0 V. The drop is now a wide sg13_lv diode
-in weak inversion with a small rppd, and the drain level reads 0.61, 0.62 and
-0.65 V (vcasc 1.61, 1.65 and 1.74 V).
+carried by half of the bias_core current. With vpump held at its running level,
+the operating point of the block bench put the transconductor's drain level
+(node x) at 0.42, 0.65 and 0.92 V at slow, tt and fast, and vcasc at 1.38, 1.69
+and 2.05 V. The bias current moves from 58 to 147 uA over the corners, and the
+drop followed it, so fast would have held the off transconductor's drain above
+1.0 V. The shift is now a wide sg13_lv diode in weak inversion, and x reads
+0.57, 0.56 and 0.56 V (vcasc 1.57, 1.58 and 1.63 V).
 
 Mirror ratio off between finger widths
 --------------------------------------
-The vpump reference branch carried 4.6 uA at slow instead of 7.3 uA, and the
-stack current fell to 0.32 of the bias current at slow against 0.50 at fast.
-Its sink had one 2 um finger and its diode 4 um fingers, and in weak inversion
+The vpump reference branch carried 4.6 uA at slow instead of 7.3 uA. Its sink
+had one 4 um finger and the mirror diode 8 um fingers, and in weak inversion
 the sg13_lv threshold shift between finger widths moves the current by tens
-of percent. Every NMOS of the mirror now has 4 um fingers, and every PMOS
-8 um.
+of percent. Every NMOS of the mirror now has 4 um fingers and every PMOS
+8 um, and the stack current reads 0.44, 0.53 and 0.58 of the bias current at
+slow, tt and fast.
+
+vcasc drift over the tone record
+--------------------------------
+With 40 pF on vcasc, the tone bench at tt printed dvcasc_mv = 1.62 against the
+2 mV allowed. The cascodes take about 1.2 pC of channel charge from vcasc when
+the LO starts, a sag of 27 mV, and the stack recharges it slowly through the
+record. The drift goes as the inverse square of the filter, so it is now 60 pF,
+and slow and the crossing at 85 C printed 0.21 and 0.65 mV.
+
+Cascode margin at fast
+----------------------
+With a 1 kohm rppd in series with the shift diode, the tone bench at fast read
+margin_casc_mv = 53.8 and a transconductor drain of up to 1.02 V, while
+margin_gm_mv was 217. The rppd drop grew with the bias current at fast. It was
+taken out, which lowers vcasc by about 30, 50 and 80 mV at slow, tt and fast.
+
+Pump stuck below its level at slow
+----------------------------------
+The block bench at slow, starting from the operating point with the LO pins
+low, left vpump at 1.55 V and vcasc at 1.36 V 1.5 us after the LO started,
+where the tone bench, started with vpump at its running level, holds vpump
+near 2.0 V. Before pumping, the flying nodes rest at vddhv less the threshold
+of their precharge diodes, so the cross-coupled charging NMOS never sees a gate
+above vddhv plus its threshold, which is about 0.95 V with its source on vddhv
+at ss and -30 C, against a clock of 1.08 V. The pumped state holds itself, but
+the pump does not reach it from rest at slow. Two trials at slow did not
+help: 50 kohm rppd resistors that rest the flying nodes at vddhv itself, with
+and without the vpump reservoir cut from 2 pF to 0.3 pF, still left vpump at
+1.53 V 300 ns after the LO started. This is not fixed yet. The charging switch
+needs more gate drive over its body-biased threshold than vdd gives.
