@@ -153,3 +153,13 @@ help: 50 kohm rppd resistors that rest the flying nodes at vddhv itself, with
 and without the vpump reservoir cut from 2 pF to 0.3 pF, still left vpump at
 1.53 V 300 ns after the LO started. This is not fixed yet. The charging switch
 needs more gate drive over its body-biased threshold than vdd gives.
+
+Start-up bench waiting on an idle pump
+--------------------------------------
+With the pump in, the start-up bench at tt printed start_ns = 19424 against
+2000 ns. It holds the LO pins low, so the pump idles, vpump rests near vddhv
+less a threshold and the stack's current source is off. The bench waits for
+vcasc to come within 2 % of its final value, and vcasc then drifts down on
+its 60 pF through subthreshold currents for about 19 us before resting at
+0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
+This is not fixed yet.

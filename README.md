@@ -76,4 +76,19 @@ Schematic simulations of the whole circuit, every block on transistors with esti
 | Supply power | at most 80 mW at tt | 55.7 | | |
 | Bias start-up, start_ns | at most 2000 ns | 93 | 112 | 82 |
 
-Counter-IM misses its limit at the slow corner, where the transconductor leaves saturation at the crest of the tone (margin_gm_mv is -11 mV there against 66 mV at tt). What is not met or not built yet is listed in signoff/pending with its reason.
+In that run counter-IM missed its limit at the slow corner, where the transconductor left saturation at the crest of the tone (margin_gm_mv -11 mV against 66 mV at tt). The cascode gate has since been raised above vddhv by the pump and level stack. The tone bench on the schematic of commit 77f9b66, run one corner at a time with `signoff sim signoff/upconverter.toml tone --corner C --samples 0` (the crossing with `--corner slow --at temp=85`), reads:
+
+| Figure | tt | slow | slow at 85 C | fast |
+|---|---|---|---|---|
+| usb_dbm | -2.06 | -3.25 | -3.80 | -1.46 |
+| image_dbc, no mismatch | -79.1 | -79.7 | -81.3 | -81.1 |
+| lo_dbc, no mismatch | -73.0 | -73.2 | -74.7 | -75.5 |
+| cim3_dbc | -48.3 | -41.5 | -47.0 | -53.2 |
+| margin_gm_mv | 143 | 164 | 125 | 132 |
+| margin_casc_mv | 220 | 283 | 125 | 144 |
+| vcasc, V | 1.560 | 1.551 | 1.620 | 1.604 |
+| vpump, V | 2.208 | 2.004 | 1.921 | 2.436 |
+| dvcasc_mv | 0.84 | 0.37 | 0.00 | 1.75 |
+| supply_mw | 57.9 | 39.2 | 44.0 | 82.2 |
+
+These runs start vpump at its running level. From rest at slow the pump does not reach that level, which is an open item in signoff/pending with the rest of what is not met or not built yet.
