@@ -159,7 +159,6 @@ Start-up bench waiting on an idle pump
 With the pump in, the start-up bench at tt printed start_ns = 19424 against
 2000 ns. It holds the LO pins low, so the pump idles, vpump rests near vddhv
 less a threshold and the stack's current source is off. The bench waits for
-vcasc to come within 2 % of its final value, and vcasc then drifts down on
-its 60 pF through subthreshold currents for about 19 us before resting at
-0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
+vcasc to come within 2 % of its final value, and vcasc, held on 60 pF and fed
+only by subthreshold currents, takes about 19 us to reach its resting 0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
 This is not fixed yet.
