@@ -198,7 +198,15 @@ proc copy_stages {copy} {
     foreach pin [dict get $design lo_pins] {
         lappend pins [node $pin $copy]
     }
-    return [list $leaves [noise::lo_stages $leaves $pins [list [node vdd $copy] [node vddhv $copy] 0]]]
+    # The cascode gate pump's clock buffers also hang on the LO pins, but they
+    # drive no mixer switch, so they are left out of the LO chain stages.
+    set chains {}
+    foreach leaf $leaves {
+        if {[dict get $leaf cell] ne "casc_clock"} {
+            lappend chains $leaf
+        }
+    }
+    return [list $leaves [noise::lo_stages $chains $pins [list [node vdd $copy] [node vddhv $copy] 0]]]
 }
 
 if {[catch {
