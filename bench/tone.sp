@@ -6,8 +6,8 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 .csparam amp={amp}
 
 * cascode gate pump
-* vpump starts near its running level, because the vcasc filter would take about
-* 1 us to charge from the LO start.
+* vpump starts near its running level, because the vcasc filter would take over
+* 1.5 us to charge from the LO start.
 .ic v(xdut.xcasc.vpump)={vddhv+0.6*vdd}
 .save v(xdut.xcasc.vpump) v(xdut.xmixi.xseg4.da_p)
 .csparam tlo={tlo}

@@ -37,7 +37,7 @@ The transconductor current is set by the gate common mode. vcm_ref outputs the g
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The vcasc filter takes about 1 us to charge after the LO starts, so the whole-circuit decks start vpump near its running level with an .ic and print the change of vcasc over the record.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The vcasc filter takes over 1.5 us to charge after the LO starts, so the whole-circuit decks start vpump near its running level with an .ic and print the change of vcasc over the record.
 
 | Bench | File | Prints |
 |---|---|---|
