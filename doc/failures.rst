@@ -162,3 +162,21 @@ less a threshold and the stack's current source is off. The bench waits for
 vcasc to come within 2 % of its final value, and vcasc, held on 60 pF and fed
 only by subthreshold currents, takes about 19 us to reach its resting 0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
 This is not fixed yet.
+
+Pump clock power over its budget
+--------------------------------
+The block bench (`signoff sim signoff/upconverter.toml casc`) reads 2.05 mW for
+the whole block at tt (1.63 mA from vdd, 63 uA from vddhv) and 2.85 mW at
+fast, against about 1 mW planned for the pump and its clocks. The clock
+buffers are sized for 50 ps edges into 300 fF, and their own gate and drain
+charge at 2 GHz costs about as much as the flying caps. This is not fixed yet.
+Smaller drivers with slower edges are the first thing to try, but the pump
+has little margin at slow, so they need the block bench at every corner.
+
+Edge overshoot in the pump clock
+--------------------------------
+The block bench reads up to 1.47 V between two terminals of the clock
+buffers' sg13_lv devices at fast (vdd 1.32 V), worst on the series PMOS of the
+gate. The excess lasts for tens of picoseconds at the LO edges, from Miller
+coupling of the 25 ps input edges into the internal nodes. The static levels
+stay within vdd. This is not fixed yet.
