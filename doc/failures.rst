@@ -177,6 +177,7 @@ Edge overshoot in the pump clock
 --------------------------------
 The block bench reads up to 1.47 V between two terminals of the clock
 buffers' sg13_lv devices at fast (vdd 1.32 V), worst on the series PMOS of the
-gate. The excess lasts for tens of picoseconds at the LO edges, from Miller
-coupling of the 25 ps input edges into the internal nodes. The static levels
-stay within vdd. This is not fixed yet.
+gate. The static control gates of the same block stay within 15 mV of vdd,
+so the excess comes with the clock's switching, most likely from Miller
+coupling of the 25 ps LO edges into the internal nodes. Its duration was not
+measured. This is not fixed yet.
