@@ -142,7 +142,7 @@ taken out, which lowers vcasc by about 30, 50 and 80 mV at slow, tt and fast.
 Pump stuck below its level at slow
 ----------------------------------
 The block bench at slow, starting from the operating point with the LO pins
-low, left vpump at 1.55 V and vcasc at 1.36 V 1.5 us after the LO started,
+low, left vpump at 1.54 V and vcasc at 1.13 V 1.5 us after the LO started,
 where the tone bench, started with vpump at its running level, holds vpump
 near 2.0 V. Before pumping, the flying nodes rest at vddhv less the threshold
 of their precharge diodes, so the cross-coupled charging NMOS never sees a gate
