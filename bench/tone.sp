@@ -5,6 +5,12 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 .param flo=2e9 fbb={flo/64} amp=0.1 tlo={1/flo} trec={1/fbb} tsettle=10n
 .csparam amp={amp}
 
+* cascode gate pump
+* vpump starts near its running level, because the vcasc filter would take over
+* 1.5 us to charge from the LO start.
+.ic v(xdut.xcasc.vpump)={vddhv+0.6*vdd}
+.csparam tlo={tlo}
+
 * supplies through 1 ohm
 vlv lvsource 0 {vdd}
 rlv lvsource vdd 1
@@ -70,7 +76,7 @@ rload rf 0 50
 
 .control
 save v(rf) v(vdd) v(vddhv) v(vcm) i(vlv) i(vhv) i(vprobep) i(vproben)
-save v(xdut.vcasc)
+save v(xdut.vcasc) v(xdut.xcasc.vpump)
 save v(sgp) v(sdp) v(ssp)
 save @n.xshadow_p.nsg13_lv_nmos[vds] @n.xshadow_p.nsg13_lv_nmos[vdss] @n.xshadow_p.nsg13_lv_nmos[ids]
 save @n.xshadow_n.nsg13_lv_nmos[ids]
@@ -123,6 +129,18 @@ let gm_low = gm_low + (v(sdp) - gm_low) * (v(sdp) lt gm_low)
 let gm_low = gm_low + (v(ssp) - gm_low) * (v(ssp) lt gm_low)
 let stress_gm_v = vecmax(gm_high - gm_low)
 print stress_gm_v
+
+* boosted cascode gate
+meas tran vpump avg v(xdut.xcasc.vpump)
+let record_start = time[0]
+let record_end = time[length(time) - 1]
+let first_end = record_start + tlo
+let last_start = record_end - tlo
+meas tran vcasc_first avg v(xdut.vcasc) from=$&record_start to=$&first_end
+meas tran vcasc_last avg v(xdut.vcasc) from=$&last_start to=$&record_end
+let dvcasc_mv = 1000 * abs(vcasc_last - vcasc_first)
+let gm_drain_max_v = vecmax(v(sdp))
+print vcasc dvcasc_mv gm_drain_max_v
 
 * one baseband period, 1 ps grid, for tone_post.tcl
 linearize v(rf) v(vdd) v(vddhv) i(vlv) i(vhv) i(vprobep) i(vproben)

@@ -135,3 +135,100 @@ schematic. Once the benches simulate the extracted path, a slip in the
 schematic no longer reaches any simulation, so the fault could not be caught
 by the gain steps. It now sits in the enable decode, where segment 2's gate
 takes g1 in place of g2.
+Charge pump with no path up from vddhv
+--------------------------------------
+The first pump had only its cross-coupled switches between vddhv, the flying
+caps and vpump. With the LO pins low at the operating point nothing lifted
+vpump, and the block bench at tt started from vpump at 0.10 V and vcasc at
+0.10 V. An sg13_hv diode from vddhv now precharges vpump and each flying node
+to vddhv less a threshold, so the pump starts from there and vpump rests near
+0.7 V without the LO.
+
+Pump switches starved by body effect
+------------------------------------
+With 4 um switches and 200 fF flying caps, vpump reached only 1.99 V at tt
+400 ns after the LO started in the block bench, against 2.46 V planned, and
+took about 60 ns per step of the ramp. The flying node's low level stayed
+0.14 V below vddhv. The charging sg13_hv NMOS has its source on vddhv and its
+body on ground, so its threshold is about 0.9 V at tt and near 1 V at slow,
+while its gate swing is only vdd. The switches are now 10 um in two fingers on
+300 fF caps, and the pump runs near vddhv + 0.6 vdd rather than vddhv + 0.8 vdd.
+The whole-circuit decks start vpump there through an .ic.
+
+Level stack offset from the bias current
+----------------------------------------
+The first level stack added its crest and saturation margin as an rppd drop
+carried by half of the bias_core current. With vpump held at its running level,
+the operating point of the block bench put the transconductor's drain level
+(node x) at 0.42, 0.65 and 0.92 V at slow, tt and fast, and vcasc at 1.38, 1.69
+and 2.05 V. The bias current moves from 58 to 147 uA over the corners, and the
+drop followed it, so fast would have held the off transconductor's drain above
+1.0 V. The shift is now a wide sg13_lv diode in weak inversion, and x reads
+0.57, 0.56 and 0.56 V (vcasc 1.57, 1.58 and 1.63 V).
+
+Mirror ratio off between finger widths
+--------------------------------------
+The vpump reference branch carried 4.6 uA at slow instead of 7.3 uA. Its sink
+had one 4 um finger and the mirror diode 8 um fingers, and in weak inversion
+the sg13_lv threshold shift between finger widths moves the current by tens
+of percent. Every NMOS of the mirror now has 4 um fingers and every PMOS
+8 um, and the stack current reads 0.44, 0.53 and 0.58 of the bias current at
+slow, tt and fast.
+
+vcasc drift over the tone record
+--------------------------------
+With 40 pF on vcasc, the tone bench at tt printed dvcasc_mv = 1.62 against the
+2 mV allowed. The cascodes take about 1.2 pC of channel charge from vcasc when
+the LO starts, a sag of 27 mV, and the stack recharges it slowly through the
+record. The drift goes as the inverse square of the filter, so it is now 60 pF,
+and slow and the crossing at 85 C printed 0.21 and 0.65 mV.
+
+Cascode margin at fast
+----------------------
+With a 1 kohm rppd in series with the shift diode, the tone bench at fast read
+margin_casc_mv = 53.8 and a transconductor drain of up to 1.02 V, while
+margin_gm_mv was 217. The rppd drop grew with the bias current at fast. It was
+taken out, which lowers vcasc by about 30, 50 and 80 mV at slow, tt and fast.
+
+Pump stuck below its level at slow
+----------------------------------
+The block bench at slow, starting from the operating point with the LO pins
+low, left vpump at 1.54 V and vcasc at 1.13 V 1.5 us after the LO started,
+where the tone bench, started with vpump at its running level, holds vpump
+near 2.0 V. Before pumping, the flying nodes rest at vddhv less the threshold
+of their precharge diodes, so the cross-coupled charging NMOS never sees a gate
+above vddhv plus its threshold, which is about 0.95 V with its source on vddhv
+at ss and -30 C, against a clock of 1.08 V. The pumped state holds itself, but
+the pump does not reach it from rest at slow. Two trials at slow did not
+help: 50 kohm rppd resistors that rest the flying nodes at vddhv itself, with
+and without the vpump reservoir cut from 2 pF to 0.3 pF, still left vpump at
+1.53 V 300 ns after the LO started. This is not fixed yet. The charging switch
+needs more gate drive over its body-biased threshold than vdd gives.
+
+Start-up bench waiting on an idle pump
+--------------------------------------
+With the pump in, the start-up bench at tt printed start_ns = 19424 against
+2000 ns. It holds the LO pins low, so the pump idles, vpump rests near vddhv
+less a threshold and the stack's current source is off. The bench waits for
+vcasc to come within 2 % of its final value, and vcasc, held on 60 pF and fed
+only by subthreshold currents, takes about 19 us to reach its resting 0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
+This is not fixed yet.
+
+Pump clock power over its budget
+--------------------------------
+The block bench (`signoff sim signoff/upconverter.toml casc`) reads 2.05 mW for
+the whole block at tt (1.63 mA from vdd, 63 uA from vddhv) and 2.85 mW at
+fast, against about 1 mW planned for the pump and its clocks. The clock
+buffers are sized for 50 ps edges into 300 fF, and their own gate and drain
+charge at 2 GHz costs about as much as the flying caps. This is not fixed yet.
+Smaller drivers with slower edges are the first thing to try, but the pump
+has little margin at slow, so they need the block bench at every corner.
+
+Edge overshoot in the pump clock
+--------------------------------
+The block bench reads up to 1.47 V between two terminals of the clock
+buffers' sg13_lv devices at fast (vdd 1.32 V), worst on the series PMOS of the
+gate. The static control gates of the same block stay within 15 mV of vdd,
+so the excess comes with the clock's switching, most likely from Miller
+coupling of the 25 ps LO edges into the internal nodes. Its duration was not
+measured. This is not fixed yet.

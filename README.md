@@ -8,13 +8,15 @@ Each path (I and Q) is a double-balanced switched-transconductance mixer. A unit
 
 Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set of devices at k times the unit width so that every segment takes its own mismatch draw. Segment 0 is on with en, and g1, g2 and g4 add the others, which gives gain steps of 6 dB over 18 dB. A disabled segment's LO gate holds its drive line low, which leaves both of its switched nodes high, and LO pins held low do the same for every segment.
 
+The cascode gate sits above vddhv. A two-phase charge pump, clocked from all four LO pins through equal buffers, lifts vddhv to a rail vpump, and a level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm. The pump runs only while en is high and vddhv is present. Without the LO, vpump and vcasc fall and the mixer is off anyway.
+
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, biased from a beta multiplier, and the baseband filter's common-mode loop holds its outputs there.
 
 | Block | File | Contents |
 |---|---|---|
 | bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, output mirrors |
 | vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
-| casc_bias | circuit/casc_bias.sp | cascode gate 20 mV below vddhv, held by 20 pF of MIM |
+| casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump, level stack from vcm, 60 pF of MIM |
 | seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
 | lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
 | mixer_path | circuit/mixer_path.sp | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit |
@@ -35,11 +37,12 @@ The transconductor current is set by the gate common mode. vcm_ref outputs the g
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The vcasc filter takes over 1.5 us to charge after the LO starts, so the whole-circuit decks start vpump near its running level with an .ic and print the change of vcasc over the record.
 
 | Bench | File | Prints |
 |---|---|---|
-| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, and the idle currents with the LO pins at 0 V |
+| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, vpump, vcasc, dvcasc_mv, and the idle currents with the LO pins at 0 V |
+| casc | bench/casc_bias.sp | vpump, vcasc and their settling after the LO starts, vcasc ripple, block supply current, the worst voltage across each sg13_lv device, vpump_max, dead_vddhv_ma (vddhv at 0 V with the LO running) |
 | gain | bench/gain.tcl | the tone bench at 1, 2, 4 and 8 units: step_1_2_db, step_2_4_db, step_4_8_db, range_db |
 | noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states |
 | startup | bench/startup.sp | start_ns, worst of fast and 1 ms ramps in either order and en toggled |
@@ -107,4 +110,19 @@ Schematic simulations of the whole circuit, every block on transistors with esti
 | Supply power | at most 80 mW at tt | 55.7 | | |
 | Bias start-up, start_ns | at most 2000 ns | 93 | 112 | 82 |
 
-Counter-IM misses its limit at the slow corner, where the transconductor leaves saturation at the crest of the tone (margin_gm_mv is -11 mV there against 66 mV at tt). What is not met or not built yet is listed in signoff/pending with its reason.
+In that run counter-IM missed its limit at the slow corner, where the transconductor left saturation at the crest of the tone (margin_gm_mv -11 mV against 66 mV at tt). The cascode gate has since been raised above vddhv by the pump and level stack. The tone bench on the schematic of commit 77f9b66, run one corner at a time with `signoff sim signoff/upconverter.toml tone --corner C --samples 0` (the crossing with `--corner slow --at temp=85`), reads:
+
+| Figure | tt | slow | slow at 85 C | fast |
+|---|---|---|---|---|
+| usb_dbm | -2.06 | -3.25 | -3.80 | -1.46 |
+| image_dbc, no mismatch | -79.1 | -79.7 | -81.3 | -81.1 |
+| lo_dbc, no mismatch | -73.0 | -73.2 | -74.7 | -75.5 |
+| cim3_dbc | -48.3 | -41.5 | -47.0 | -53.2 |
+| margin_gm_mv | 143 | 164 | 125 | 132 |
+| margin_casc_mv | 220 | 283 | 125 | 144 |
+| vcasc, V | 1.560 | 1.551 | 1.620 | 1.604 |
+| vpump, V | 2.208 | 2.004 | 1.921 | 2.436 |
+| dvcasc_mv | 0.84 | 0.37 | 0.00 | 1.75 |
+| supply_mw | 57.9 | 39.2 | 44.0 | 82.2 |
+
+These runs start vpump at its running level. From rest at slow the pump does not reach that level, which is an open item in signoff/pending with the rest of what is not met or not built yet.
