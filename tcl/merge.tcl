@@ -28,8 +28,10 @@ proc merge::micron {value} {
 # Merges the fingers that Magic extracts one by one back into multi-finger
 # devices: MOS devices of one model and length whose gate, bulk and unordered
 # drain-source pair agree, and rppd resistors of one length between the same
-# nets. Widths add, ng counts the fingers, and the junction areas are dropped,
-# because the kit's MOS subcircuits compute them from w and ng. Other
+# nets. Widths add, ng counts the fingers, and the junction areas and
+# perimeters that Magic gives each finger add up on the merged device's drain
+# and source, because the kit's model would give both end stripes of an even
+# finger count to the source and lose a fifth of the drain's. Other
 # parameters (pre_layout) must agree within a device and are kept. Every other
 # line passes through unchanged.
 proc merge::netlist {text} {
@@ -103,6 +105,30 @@ proc merge::netlist {text} {
             set width [expr {$width + [number [dict get $params w]]}]
             incr fingers $count
         }
+
+        # junctions of this finger, on the merged device's own drain and source
+        if {[string match sg13_*mos $model]} {
+            set given [lmap name {ad as pd ps} {dict exists $params $name}]
+            if {$given ni {{0 0 0 0} {1 1 1 1}}} {
+                error "line $number: $model gives only some of ad, as, pd and ps"
+            }
+            set areas [expr {[lindex $given 0] ? [dict create \
+                ad [number [dict get $params ad]] as [number [dict get $params as]] \
+                pd [number [dict get $params pd]] ps [number [dict get $params ps]]] : {}}]
+            if {[dict size $areas] && $drain ne [lindex [dict get $groups $key nets] 0]} {
+                set areas [dict create ad [dict get $areas as] as [dict get $areas ad] \
+                    pd [dict get $areas ps] ps [dict get $areas pd]]
+            }
+            if {![dict exists $groups $key junctions]} {
+                dict set groups $key junctions $areas
+            } elseif {[dict size $areas] != [dict size [dict get $groups $key junctions]]} {
+                error "line $number: $model gives junction areas on some fingers of a device only"
+            } else {
+                dict for {name value} $areas {
+                    dict set groups $key junctions $name [expr {[dict get $groups $key junctions $name] + $value}]
+                }
+            }
+        }
     }
 
     # merged devices go just before the subcircuit's end
@@ -113,6 +139,9 @@ proc merge::netlist {text} {
         append line " w=[micron [dict get $group width]] l=[dict get $group length]"
         if {[dict get $group model] ne "rppd"} {
             append line " ng=[dict get $group fingers]"
+            dict for {name value} [dict get $group junctions] {
+                append line [format " %s=%.6g" $name $value]
+            }
         }
         foreach other [dict get $group others] {
             append line " $other"

@@ -26,8 +26,8 @@ proc device_lines {text} {
 
 set merged [merge::netlist [read_case extracted_fingers.spice]]
 
-test merge-fingers-1 {parallel fingers in either orientation add their widths and fingers} -body {
-    expr {"out in mid gnd sg13_lv_nmos w=16u l=0.3u ng=2 pre_layout=0" in [device_lines $merged]}
+test merge-fingers-1 {fingers in either orientation add widths, and junctions on their own terminal} -body {
+    expr {"out in mid gnd sg13_lv_nmos w=16u l=0.3u ng=2 ad=3.04e-12 as=5.44e-12 pd=1.676e-05 ps=3.336e-05 pre_layout=0" in [device_lines $merged]}
 } -result 1
 
 test merge-fingers-7 {a finger without pre_layout is another device} -body {
@@ -40,8 +40,8 @@ test merge-fingers-2 {another gate or length is another device} -body {
         [expr {"out in mid gnd sg13_lv_nmos w=8u l=0.5u ng=1" in $lines}]
 } -result {1 1}
 
-test merge-fingers-3 {a shorted dummy loses its junction areas like any device} -body {
-    expr {"gnd gnd gnd gnd sg13_lv_nmos w=8u l=0.3u ng=1 pre_layout=0" in [device_lines $merged]}
+test merge-fingers-3 {a shorted dummy keeps its junction areas like any device} -body {
+    expr {"gnd gnd gnd gnd sg13_lv_nmos w=8u l=0.3u ng=1 ad=1.52e-12 as=9e-10 pd=8.38e-06 ps=0.0042 pre_layout=0" in [device_lines $merged]}
 } -result 1
 
 test merge-fingers-4 {parallel rppd halves add their widths, another length stays apart} -body {
@@ -63,6 +63,14 @@ test merge-fingers-6 {unequal widths in both orders give the same sum} -body {
     set two ".subckt c a b\nX0 a g b 0 sg13_lv_nmos w=2u l=0.3u\nX1 b g a 0 sg13_lv_nmos w=8u l=0.3u\n.ends"
     list [device_lines [merge::netlist $one]] [device_lines [merge::netlist $two]]
 } -result {{{a g b 0 sg13_lv_nmos w=10u l=0.3u ng=2}} {{a g b 0 sg13_lv_nmos w=10u l=0.3u ng=2}}}
+
+test merge-garbled-6 {junction areas on only some fingers of a device fail} -body {
+    merge::netlist ".subckt c a b\nX0 a g b 0 sg13_lv_nmos w=8u l=0.3u ad=1p as=1p pd=1u ps=1u\nX1 b g a 0 sg13_lv_nmos w=8u l=0.3u\n.ends"
+} -returnCodes error -result {line 3: sg13_lv_nmos gives junction areas on some fingers of a device only}
+
+test merge-garbled-7 {a finger with part of its junctions fails} -body {
+    merge::netlist ".subckt c a b\nX0 a g b 0 sg13_lv_nmos w=8u l=0.3u ad=1p as=1p\n.ends"
+} -returnCodes error -result {line 2: sg13_lv_nmos gives only some of ad, as, pd and ps}
 
 test merge-garbled-1 {a device with no width fails} -body {
     merge::netlist ".subckt c a b\nX0 a g b 0 sg13_lv_nmos l=0.3u\n.ends"
