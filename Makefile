@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test layout extract layout-png signoff ci sim lock clean
+.PHONY: all test layout extract layout-png signoff ci sim records lock clean
 
 # the main job: the whole circuit's tone at the typical corner, extracted core
 all: extract
@@ -30,6 +30,17 @@ extract: layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/mixer_path.gds doc/layout.png
+
+# Runs too long for CI, recorded in doc/design_review.rst: every block's
+# shortest bench and the whole circuit at the crossed corners, then the supply
+# and enable sequences and the cascode-gate block bench
+CROSSINGS := slow_hot,fast_cold_low_hv,ss_bcs,ff_wcs
+records: extract
+	for bench in bias lo startup tone; do \
+	  signoff sim signoff/records/upconverter.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
+	done
+	signoff sim signoff/records/upconverter.toml sequence --corner tt,slow,fast --samples 0
+	signoff sim signoff/records/upconverter.toml casc --corner tt,slow,fast --samples 0
 
 lock:
 	signoff lock

@@ -32,13 +32,13 @@ xoff_n n1 enb gnd gnd sg13_lv_nmos w=1u l=0.13u
 * its bias must follow the same, or the modulation index moves with the
 * corner. A near-threshold Vgs over rppd does: the beta multiplier's
 * 1/(mu R^2) gave a DC index of 0.53 at tt and 0.70 at slow, this branch gives
-* 0.41 to 0.47 over the corners and crossings (bench bias). The beta multiplier
+* 0.40 to 0.45 over the corners and crossings (bench bias). The beta multiplier
 * only feeds the stack and starts the core.
 xvb st p vdd vdd sg13_lv_pmos w=16u l=1u ng=2          ; one beta unit into the stack
 xd2 st st sm gnd sg13_lv_nmos w=20u l=1u ng=4          ; low density, so Vgs sits near Vth
 xd1 sm sm gnd gnd sg13_lv_nmos w=20u l=1u ng=4
 xf q st rv gnd sg13_lv_nmos w=16u l=1u ng=2            ; follower, takes xd2's Vgs back off
-xrv rv gnd gnd rppd w=1u l=30.5u                       ; about 8 kohm, sets ivcm near 100 uA at tt
+xrv rv gnd gnd rppd w=1u l=28.5u                       ; about 7.5 kohm, sets ivcm near 105 uA at tt
 xq q q vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xoff_q q en vdd vdd sg13_lv_pmos w=1u l=0.13u
 

@@ -94,7 +94,8 @@ modulation index rises, because the beta multiplier's current follows
 Bench bias read a DC index of 0.53 at tt and 0.70 at slow, with the bias
 current at 5.29 mA and 3.66 mA. The transconductor bias now comes from a
 near-threshold Vgs over rppd, fed from the beta multiplier, and the DC index
-reads 0.41 to 0.47 over the three corners and four crossings.
+reads 0.40 to 0.45 over the three corners and four crossings, with 6.85 mA a
+position at tt.
 
 Threshold branch starved at slow
 --------------------------------
