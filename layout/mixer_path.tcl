@@ -10,7 +10,11 @@ units microns
 
 # segment of each half-unit slot, mirror-symmetric so every segment
 # has its centroid at the middle of the row, and the bus lane of each segment
-set slots {4 2 4 1 4 2 4 0 0 4 2 4 1 4 2 4}
+# The unit segments sit in the middle and every bus spans only its own
+# segment's slots. With every bus across the whole row, a unit segment carried
+# 40 to 70 % more capacitance a unit on its switched, degeneration and drain
+# nets than segment 4; now they agree within about 20 %.
+set slots {4 4 2 4 4 2 1 0 0 1 2 4 4 2 4 4}
 set track [dict create 0 0 1 1 2 2 4 3]
 set pitch 10.0
 set row_end [expr {[llength $slots] * $pitch}]
@@ -218,6 +222,24 @@ proc dummies {xd} {
     rect metal1 [expr {$xd - 0.3}] [expr {$y_swp - 4.025}] [expr {$xd + 0.3}] $y_ntap
 }
 
+# x span of the slots of the segment on lane t
+proc lane_span {t} {
+    global slots track pitch
+    set first {}
+    set last {}
+    set index 0
+    foreach segment $slots {
+        if {[dict get $track $segment] == $t} {
+            if {$first eq {}} {
+                set first $index
+            }
+            set last $index
+        }
+        incr index
+    }
+    return [list [expr {max(0.0, $first * $pitch - 0.5)}] [expr {($last + 1) * $pitch + 0.5}]]
+}
+
 # Both pairs
 foreach side {-1 1} {
     set x 0.0
@@ -228,16 +250,18 @@ foreach side {-1 1} {
     dummies -3.0
     dummies [expr {$row_end + 3.0}]
 
-    # channel buses
+    # channel buses, each over its own segment's slots; the drive lines
+    # also reach the ports at the left end
     foreach first [list $da_first $ra_first] {
         for {set lane 0} {$lane < 8} {incr lane} {
-            hbus metal3 [bus_y $first $lane] 0 $row_end
+            lassign [lane_span [expr {$lane % 4}]] x1 x2
+            hbus metal3 [bus_y $first $lane] $x1 $x2
         }
     }
-    foreach first [list $sa_first $la_first] {
-        for {set lane 0} {$lane < 4} {incr lane} {
-            hbus metal3 [bus_y $first $lane] 0 $row_end
-        }
+    for {set lane 0} {$lane < 4} {incr lane} {
+        lassign [lane_span $lane] x1 x2
+        hbus metal3 [bus_y $sa_first $lane] $x1 $x2
+        hbus metal3 [bus_y $la_first $lane] 0 $x2
     }
     foreach column {1 2} {
         hbus metal3 $y_gate($column) [expr {$x_bbn - 0.4}] $row_end
