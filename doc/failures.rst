@@ -233,3 +233,43 @@ gate. The static control gates of the same block stay within 15 mV of vdd,
 so the excess comes with the clock's switching, most likely from Miller
 coupling of the 25 ps LO edges into the internal nodes. Its duration was not
 measured. This is not fixed yet.
+
+Pump clock at a vddhv swing, tried and withdrawn
+------------------------------------------------
+Two trials tried to give the charging switch more gate drive than vdd by
+clocking the doubler with a 0 to vddhv swing. Both were withdrawn, and the
+block keeps the LV clock at 2 GHz with its stall at slow listed as open.
+
+In the first, sg13_hv inverters on the LV clock drove the flying caps at
+2 GHz. In a short deck at slow (casc_bias alone, a 4.8 mm cascode gate load,
+the LO started from rest) the pump clock never swung. A plain hv inverter
+needed 150 to 250 ps a transition there, and a cross-coupled level shifter
+neither toggled nor pulled its outputs past 0.6 V within the 250 ps half
+period.
+
+In the second, a TSPC divide-by-two on each LO phase clocked two doublers
+with 870 fF flying caps at 1 GHz through hv drivers. The block bench at slow
+counted 99 divider periods where 200 were due, so vpump reached only 1.9 V,
+and the start-up bench at slow still had vcasc between 0.42 and 0.96 V 300 ns
+after the LO started. With the vcasc filter cut to 30 pF and a pull-up boost
+for a faster start, the tone bench at tt read a vcasc drift of 3.7 mV over its
+record (limit 2 mV) and LO leakage of -63.4 dBc. The divider's dynamic nodes
+also reached about 1.45 V at fast.
+
+Gain steps on the extracted path
+--------------------------------
+On the extracted mixer_path the gain bench read steps of 6.17, 6.33 and
+6.58 dB and a range of 19.1 dB at tt, against 6.00, 6.00 and 5.99 dB and
+18.0 dB on the schematic. The 1-unit setting loses about 0.9 dB and the
+8-unit setting gains 0.2 dB. Three trials located it. Bus capacitance a unit
+made equal across the segments within about 20 % moved the range only to
+19.09 dB, and retuning the balun moved nothing. With the extracted
+capacitors on outp and outn left out (a trial netlist, not a design), the
+steps read 6.00, 5.99 and 5.99 dB. Each cascode's drain fingers couple about
+5 fF to its source fingers. The most likely cause, which no run has shown
+yet, is the disabled segments: there the transconductor is off and the
+cascode's source floats at the edge of conduction, so the coupling lets the
+output swing pull the source down and the cascode rectify it, a load that
+grows with the number of segments off. This is not fixed yet. A disabled
+segment would need its cascode held off, or its source held at a low
+impedance, which changes mixer_path and its layout.
