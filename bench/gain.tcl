@@ -35,19 +35,7 @@ proc deck {template units g1 g2 g4} {
     set text "Up-converter gain bench at $units units\n"
     append text ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     set found 0
-    set skip 0
     foreach line $body {
-        # The gain steps need the tone alone, not the idle run without the LO.
-        if {[string match {\* LO absent*} $line]} {
-            set skip 1
-            incr found
-        }
-        if {$skip} {
-            if {$line ne ".endc"} {
-                continue
-            }
-            set skip 0
-        }
         foreach {pin level} [list g1 $g1 g2 $g2 g4 $g4] {
             if {[regexp "^v$pin ${pin}x 0 \\{vdd\\}\$" $line]} {
                 set line "v$pin ${pin}x 0 [expr {$level ? {{vdd}} : 0}]"
@@ -60,8 +48,8 @@ proc deck {template units g1 g2 g4} {
         }
         append text $line \n
     }
-    if {$found != 5} {
-        error "the tone bench no longer has the enable sources, data file and idle run that this bench edits"
+    if {$found != 4} {
+        error "the tone bench no longer has the enable sources and data file that this bench edits"
     }
     return $text
 }

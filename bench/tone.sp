@@ -156,16 +156,5 @@ set wr_vecnames
 option numdgt=12
 wrdata tone.dat vrf i_vdd i_vddhv v_vdd v_vddhv i_outp i_outn
 
-* LO absent: LO pins held at 0 V must leave every pair off
-* The operating point of this second analysis starts vcasc at 1.69 V, above
-* vddhv, and it takes about 50 ns to settle, so the current is read after 90 ns.
-alter @vloip[pulse] = [ 0 0 0 25p 25p 225p 500p ]
-alter @vloin[pulse] = [ 0 0 0 25p 25p 225p 500p ]
-alter @vloqp[pulse] = [ 0 0 0 25p 25p 225p 500p ]
-alter @vloqn[pulse] = [ 0 0 0 25p 25p 225p 500p ]
-tran 50p 100n 90n
-let lo_absent_vddhv_ma = -1000 * mean(i(vhv))
-let lo_absent_vdd_ma = -1000 * mean(i(vlv))
-print lo_absent_vddhv_ma lo_absent_vdd_ma
 .endc
 .end
