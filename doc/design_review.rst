@@ -2,14 +2,27 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, each
-working concrete failing cases through it by hand. The table keeps each
-finding, the fix that went into the plan and the run that covers it now.
-Every figure is from the schematic, the whole circuit on transistors with
-estimated wire loads. No layout is extracted and no model is built yet.
-"Full run" means `signoff run signoff/upconverter.toml` in a clean clone of
-commit 0f6ef5a, and "lo run" means
-`signoff sim signoff/upconverter.toml lo --corner tt` on the same circuit
-files.
+working concrete failing cases through it by hand, and each later change of
+the architecture went to a fresh reviewer in the same way. The tables keep
+each finding, the fix that went into the plan and the run that covers it now.
+
+Runs named here:
+
+- CI run: `make ci` (`.ci/run` with an empty HOME) in a clean clone of
+  484627d. The whole-circuit benches simulate the extracted mixer_path in
+  both paths, the other blocks as schematics with estimated wire loads
+  between blocks. Mismatch figures are the worst of 20 fixed seeds at tt.
+- First full run: `signoff run signoff/upconverter.toml` in a clean clone of
+  commit 0f6ef5a, every block as a schematic.
+- Bias runs: `signoff sim signoff/upconverter.toml bias --corner C --samples 0`
+  and the crossings through signoff/records/upconverter.toml, schematic.
+- Block bench casc: `signoff sim signoff/upconverter.toml casc --corner C
+  --samples 0` on commit 607d9a3, schematic with a stand-in mixer load.
+- Gain trials: `signoff sim signoff/upconverter.toml gain --corner tt
+  --samples 0`, extracted unless named schematic (`--schematic`).
+
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -26,18 +39,18 @@ files.
      - serious
      - 200 ohm differential primary, Id 5 mA, i_d 2.5 mA, 3.2 mA a pin.
      - Bench tone at tt, usb_dbm, and bench noise at tt, iout_ma (the
-       in-phase part of the output current). Full run: -2.17 dBm and
-       3.21 mA.
-       The tone bench's own iout_ma is the whole current through the 0 V
-       probes, 5.4 mA, because it includes the reactive current that the
-       balun returns to the IP's output capacitance.
+       in-phase part of the output current). CI run: -1.18 dBm and
+       3.42 mA (first full run: -2.17 dBm and 3.21 mA). The tone bench's own
+       iout_ma is the whole current through the 0 V probes, 6.0 mA, because
+       it includes the reactive current that the balun returns to the IP's
+       output capacitance.
    * - 2
      - No operating point for the transconductor: 0.40 V of Id/gm_eff did not
        fit a 0.6 V vcm, and 0.2 V a pin drove the device to cut-off.
      - serious
      - Full scale 0.1 V a pin, index 0.5, vcm from the stack.
      - Bench tone prints vcm and cim3_dbc at every corner, and bench startup
-       prints vcm. Full run at tt: vcm 0.555 V, counter-IM -46.9 dBc.
+       prints vcm. CI run at tt: vcm 0.621 V, counter-IM -50.1 dBc.
    * - 3
      - No headroom at the crest at the slow corner: the transconductor runs
        in triode, so output power and counter-IM fail there.
@@ -46,9 +59,12 @@ files.
        cascodes. The fall-back is a cascode gate above vddhv, reviewed
        first.
      - Bench tone prints margin_gm_mv and margin_casc_mv, the least
-       Vds - Vdsat while the device conducts. Full run: 66 mV at tt,
-       -11 mV at slow, where counter-IM reads -38.5 dBc and misses its limit.
-       Open, see the pending list. The crossed corners are not run yet.
+       Vds - Vdsat while the device conducts. First full run: -11 mV at
+       slow, where counter-IM read -38.5 dBc. The fall-back was taken (rows
+       13 to 16). CI run: 116, 115 and 136 mV for the transconductor and
+       188, 138 and 230 mV for the cascode at tt, slow and fast, counter-IM
+       -50.1, -48.0 and -51.6 dBc, from the pumped state. The crossings are
+       in the last table.
    * - 4
      - Noise referred through the balun at the wrong frequency in a frozen
        state, so the carrier would read 45 to 50 dB low.
@@ -56,8 +72,8 @@ files.
      - Outputs held at AC ground by 0 V probes, carrier from a transient,
        both referred through the balun's transimpedance at LO + fbb and
        LO + 80 MHz.
-     - Known-answer tests in tests/noise.test. Full run at tt: bench noise
-       gives a carrier of -2.07 dBm against the tone bench's -2.17 dBm.
+     - Known-answer tests in tests/noise.test. CI run at tt: bench noise
+       gives a carrier of -1.60 dBm against the tone bench's -1.18 dBm.
    * - 5
      - Baseband full scale and vcm inconsistent, and at slow vcm plus a
        0.2 V peak rose above vdd.
@@ -65,9 +81,9 @@ files.
      - Full scale 0.1 V a pin, vcm 0.6 to 0.8 V, vcm plus full scale at
        least 0.15 V below vdd.
      - Bench tone prints crest_margin, vdd at the pin less vcm and the peak.
-       Full run: 0.52 V at tt, 0.38 V at slow. vcm is 0.555 V at tt, below
-       the planned range, which the lower degeneration and the wider device
-       set.
+       CI run: 0.45 V at tt and 0.24 V at slow, with vcm 0.62 and 0.72 V.
+       The four crossings give at least 0.23 V (bias runs, ss with bcs
+       passives).
    * - 6
      - White channel noise folded by (2/pi)^2 as if it were baseband noise.
      - minor
@@ -81,26 +97,27 @@ files.
      - minor
      - Worst of 10 ns and 1 ms ramps, either supply first, and en toggled at
        steady supply.
-     - Bench startup at every corner, start_ns. Full run: 93 ns at tt, 112 ns
-       at slow, 82 ns at fast. The planted fault startup_injector_on_p shows
-       the bench catching a dead core.
+     - Bench startup at every corner, start_ns. CI run: 69, 90, 66 ns at tt, slow and fast. The
+       planted fault startup_injector_on_p shows the bench catching a dead
+       core.
    * - 8
      - LO absent turned every position on, 24 mA from vddhv with no output.
      - minor
      - LO chain polarity so that LO pins held low leave every switched node
        high.
-     - Bench tone, a second transient with the LO sources at 0 V:
-       lo_absent_vddhv_ma and lo_absent_vdd_ma. Full run at tt: 0.098 mA
-       and 0.119 mA, the bias currents alone. Lo run, case C (LO held low):
-       off_leak_ok = 1 and idle_uw 0.07 uW for one chain.
+     - Bench idle, the whole circuit with the LO pins at 0 V:
+       lo_absent_vddhv_ma and lo_absent_vdd_ma. CI run at tt: 0.0011 mA from vddhv and 0.434 mA from vdd, vcasc 0.70 V (`signoff sim signoff/upconverter.toml idle --corner tt` at commit 484627d; the bench has no row, so CI does not run it).
+       First full run, lo run, case C (LO held low): off_leak_ok = 1 and
+       idle_uw 0.07 uW for one chain.
    * - 9
      - LO chain power budget low.
      - minor
      - LO chains budgeted at 20 to 25 mW, whole circuit about 55 mW.
-     - Bench tone prints vdd_mw and vddhv_mw. Full run at tt: 28.1 mW from
-       vdd (LO chains, switch inverters and bias), 55.7 mW in all. Lo run:
-       7.2 mW for one chain with stand-in switch inverters, so the four
-       chains are about 3 mW over their budget.
+     - Bench tone prints vdd_mw and vddhv_mw. CI run at tt: 30.9 mW from
+       vdd (LO chains, switch inverters, pump clocks and bias), 66.9 mW in
+       all (first full run 55.7 mW). Lo run on the first cut: 7.2 mW for one
+       chain with stand-in switch inverters, so the four chains are about
+       3 mW over their budget.
    * - 10
      - Noise terms summed to -155.1 dBc/Hz, not -157, and the 50 ohm load's
        own noise was not accounted.
@@ -112,14 +129,254 @@ files.
      - CPU time optimistic.
      - minor
      - The gain bench carries the model comparison, about 38 runs.
-     - Timed while designing at tt: a whole-circuit tone run takes about
-       2 minutes of one core with the default tolerance (4.5 minutes at
-       reltol = 1e-4), and the noise bench about 6. The full run took
-       34 minutes on 8 cores, 14 of them for the planted faults.
+     - A tone run at tt took 244 s of CPU on the merged extraction
+       and 272 s on the schematic (`signoff sim` at commit 484627d under
+       `/usr/bin/time`, with and without `--schematic`). Magic's own
+       netlist, with every finger a device, had not finished a tone run
+       after 10 minutes of CPU. In the CI run the start-up bench, which runs
+       the LO for 300 ns in each of five cases, took about 20 minutes a
+       corner, the longest single run.
    * - 12
      - LO leakage near -37.5 dBc over 20 seeds, and the 2 nm length spread
        does not shrink with width.
      - minor
      - Transconductor L of 0.3 um, budget -37 dBc.
-     - Bench tone lo_dbc over the 20 fixed seeds at tt. Full run: worst
-       -42.5 dBc.
+     - Bench tone lo_dbc over the 20 fixed seeds at tt. CI run: worst
+       -39.2 dBc (first full run -42.5 dBc).
+
+Review of the revision after the first whole-circuit run
+--------------------------------------------------------
+
+The first whole-circuit run missed counter-IM at slow. The revision (boosted
+cascode gate from an LO-clocked pump, transconductor bias that holds the
+modulation index) went to one reviewer with the specification and the whole
+plan. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 13
+     - The benches record while the pump still charges vcasc: about 0.75 V
+       on 5 pF of cascode gates and the filter at 100 uA takes 38 to 190 ns
+       against 10 ns of settling, and a carrier that grows 11 % over the
+       record already puts the LO line above -35 dBc.
+     - serious
+     - Start every whole-circuit deck from the pumped state, or settle the
+       pump inside the benches' settling.
+     - The tone, gain and noise decks start vpump at vddhv + 0.6 vdd through
+       an .ic, and the tone bench prints dvcasc_mv, the change of vcasc
+       between the first and last LO period of the record. CI run: 0.89,
+       0.55 and 1.45 mV at tt, slow and fast (limit 2 mV), vpump 2.20, 2.00
+       and 2.44 V. Open: from rest the pump does not reach that level at
+       slow, and at no corner within 300 ns of the LO starting (row 17 and
+       the pending list).
+   * - 14
+     - A start-up bench that runs the LO through its 1 ms ramps holds about
+       4 million LO periods a case.
+     - serious
+     - Ramps and the en toggle without the LO, the LO started through its
+       sources' delay in the last 300 ns of each case.
+     - bench/startup.sp does so, prints start_ns from the bias currents
+       before the LO starts and pump_ns from vcasc after it. CI run:
+       start_ns 69, 90, 66 ns at tt, slow and fast (limit 2000 ns); pump_ns 287, 273, 291 ns, nearly the whole 300 ns window: vcasc is still moving at its end, listed as casc_pump_start.
+   * - 15
+     - vdd up, LO running and vddhv at 0 V: a pumped vcasc lets the off
+       transconductors feed 15 to 26 mA into the unpowered vddhv rail.
+     - serious
+     - The pump is clocked only while en is high and a detector sees vddhv.
+     - Block bench casc, dead-rail analysis: -0.0036 mA at tt and -0.013 mA
+       at fast into vddhv, so no current flows into the unpowered rail. At slow that analysis fails its
+       operating point, listed as open. bench/sequence.sp holds the same case
+       for the whole circuit and is not run yet.
+   * - 16
+     - A bias flat over temperature does not hold the index: gm rises about
+       18 % from 27 to -30 C and bcs rppd is 10 % low, so the index reaches
+       0.58 to 0.64 at ff and -30 C.
+     - minor
+     - tt near an index of 0.4, and a bias that follows R + 1/gm.
+     - bias_core feeds the replica from a near-threshold Vgs over rppd. Bias
+       runs: DC index 0.43, 0.42 and 0.42 at tt, slow and fast, 0.40 to 0.45
+       at the four crossings (0.53 and 0.70 at tt and slow with the beta
+       multiplier). CI run, tone index_peak: 0.47, 0.46 and 0.45.
+
+Review of the changed plan
+--------------------------
+
+Two changes went to one fresh reviewer before their design: the
+threshold-referenced transconductor bias, and a pump clock divided by four
+and level-shifted to a vddhv swing, proposed because the doubler with LV
+clocks stalls at slow. The reviewer also read the finger merge of the
+extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 17
+     - With 100 fF flying caps at fLO/4, the vddhv-swing clock lifts the
+       charging switch's gate only 0.77 to 0.84 V at slow, less than the
+       LV clock that already stalls, and the pump's output resistance rises
+       to about 6 kohm, so vpump would settle near 1.7 V at slow.
+     - serious
+     - Size the flying caps from the lift and the droop (at least about
+       400 fF), or clock at fLO/2, and show the slow start from rest.
+     - Done as a trial at fLO/2 with 870 fF: the divider missed 101 of 200
+       periods at slow and vpump reached 1.9 V, and the tone bench read a
+       vcasc drift of 3.7 mV with a faster vcasc. Withdrawn (doc/failures.rst,
+       "Pump clock at a vddhv swing, tried and withdrawn"). Open in the
+       pending list as casc_pump_start.
+   * - 18
+     - A static toggle at 2 GHz has no timing margin at ss and 1.08 V, and a
+       missed toggle stops the pump.
+     - minor
+     - A dynamic first stage and a bench row that counts the divider's
+       periods.
+     - The trial used TSPC stages, and its block bench counted the periods:
+       99 of 200 at slow, which confirmed the case. Withdrawn with row 17.
+   * - 19
+     - A divider is clocked logic, which the plan still says the IP has
+       none of.
+     - minor
+     - Say how the divider is treated.
+     - Withdrawn with row 17, so the IP still has no clocked logic.
+   * - 20
+     - The finger merge dropped Magic's junction areas, and the kit's model
+       gives both end stripes of an even finger count to the source, so the
+       output drains lost about a fifth of their junction.
+     - minor
+     - Add each finger's areas and perimeters to the merged device's own
+       drain and source.
+     - tcl/merge.tcl does so. Known-answer tests merge-fingers-1 and
+       merge-fingers-3 in tests/merge.test, with fingers in both
+       orientations.
+   * - 21
+     - The budgets in the plan are stale (5 mA, index 0.5, 30 mW on vddhv,
+       1 mW for the pump).
+     - minor
+     - State the current figures.
+     - The README states them, from the CI run: 66.9 mW at tt (30.9 mW
+       from vdd, 36.0 mW from vddhv). The plan's own text lies outside this
+       project.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 22
+     - At ss, -30 C and vddhv 1.35 V the transconductor's Vdsat is about
+       0.2 V, so the stack needs at least 0.39 V against a cascode source of
+       0.34 V, and no width closes it.
+     - serious
+     - The boosted cascode gate.
+     - CI run, tone margin_gm_mv: 116, 115 and 136 mV at tt, slow and fast
+       (first run: -11 mV at slow), counter-IM -50.1, -48.0 and -51.6 dBc.
+       These hold from the pumped state (row 13).
+   * - 23
+     - Output power and noise could pass on the schematic while the
+       specification holds them on the extracted core.
+     - serious
+     - Judge them on the extraction.
+     - signoff/upconverter.toml gives mixer_path its layout and the merged
+       extraction, so tone, gain and noise simulate the drawn path in both
+       instances; signoff/mixer_path.toml signs off its DRC, LVS and
+       extraction. CI run: pout and noise are printed from the extracted
+       core at every corner. The suggested second configuration of kind
+       analog for the whole circuit was not needed.
+
+Crossed corners
+---------------
+
+Every block's shortest bench and the whole circuit's tone bench ran once at
+the crossings that the specification's ranges allow, through
+signoff/records/upconverter.toml (`make records`), on the schematic for bias
+and lo and on the extracted path for tone. The tone bench starts the pump at
+its running level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 85 C, 1.08 V, 1.35 V, wcs
+     - ff, -30 C, 1.32 V, 1.35 V, bcs
+     - ss, -30 C, 1.08 V, 1.35 V, bcs
+     - ff, 85 C, 1.32 V, 1.65 V, wcs
+   * - bias: DC index, vcm (V), bias a position (mA)
+     - 0.42, 0.643, 5.82
+     - 0.44, 0.604, 7.67
+     - 0.40, 0.752, 8.28
+     - 0.45, 0.499, 5.65
+   * - lo: segment spread of the switched node (ps), chain power (mW), off state
+     - 0.83, 5.6, ok
+     - 0.82, 8.9, ok
+     - 2.05, 5.7, ok
+     - 0.32, 9.1, ok
+   * - tone: usb_dbm
+     - -3.95
+     - 0.51
+     - -0.08
+     - -3.13
+   * - tone: cim3_dbc
+     - -46.9
+     - -47.9
+     - -46.2
+     - -48.2
+   * - tone: margin_gm_mv, margin_casc_mv
+     - 100, 127
+     - 109, **2.1**
+     - 100, **-7.7**
+     - 144, 399
+   * - tone: index_peak, dvcasc_mv
+     - 0.46, 0.50
+     - 0.48, 1.77
+     - 0.45, 1.89
+     - 0.48, 0.74
+   * - tone: stress_gm_v (vdd max 1.32 V)
+     - 1.10
+     - **1.330**
+     - 1.12
+     - 1.319
+   * - tone: lo_dbc, image_dbc, no mismatch
+     - -59.8, -101.4
+     - -63.1, -82.9
+     - -61.0, -86.7
+     - -60.0, -86.1
+   * - tone: supply_mw
+     - 49.4
+     - 76.7
+     - 58.1
+     - 72.7
+
+Every row of the specification holds at the four crossings. Two design
+targets do not, and both stand in the pending list: the cascode's margin at
+the output trough falls to 2.1 and -7.7 mV where vddhv is 1.35 V and the
+transconductance is highest (ff at -30 C, and ss with bcs passives), because
+the output swings past the 0.35 V of the plan (usb_dbm 0.51 and -0.08), and
+the transconductor sees 1.330 V between two terminals at ff, -30 C, 10 mV over
+vdd max. Counter-IM stays at -46.2 and -47.9 dBc there. The start-up and
+segments benches were not run at the crossings. The ss, 85 C crossing's tone
+figures come from its first transient (the deck then still held a second,
+idle transient, which failed its time step), read by bench/tone_post.tcl from
+its tone.dat. Runs: bias at commit 54573a1, lo and the tone at the first and
+third crossings at commit e84626f, the tone at the other two at commit
+484627d, all with `signoff sim signoff/records/upconverter.toml BENCH
+--corner C --samples 0`.

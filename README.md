@@ -8,19 +8,19 @@ Each path (I and Q) is a double-balanced switched-transconductance mixer. A unit
 
 Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set of devices at k times the unit width so that every segment takes its own mismatch draw. Segment 0 is on with en, and g1, g2 and g4 add the others, which gives gain steps of 6 dB over 18 dB. A disabled segment's LO gate holds its drive line low, which leaves both of its switched nodes high, and LO pins held low do the same for every segment.
 
-The cascode gate sits above vddhv. A two-phase charge pump, clocked from all four LO pins through equal buffers, lifts vddhv to a rail vpump, and a level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm. The pump runs only while en is high and vddhv is present. Without the LO, vpump and vcasc fall and the mixer is off anyway.
+The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, and the baseband filter's common-mode loop holds its outputs there. The replica's current must follow the transconductor's signal current, v / (R + 1/gm) with R of rppd, or the modulation index moves with the corner and counter-IM with its square. A beta multiplier's 1/(mu R^2) does not: it gave a DC index of 0.53 at tt and 0.70 at slow. bias_core therefore feeds the replica from a near-threshold Vgs over rppd (two stacked diodes in moderate inversion and a follower), which falls with temperature and rises at the slow process as R + 1/gm does. The beta multiplier only feeds that stack and starts the core. Bench bias reads a DC index of 0.40 to 0.45 over every corner and crossing, at 6.85 mA a transconductor position at tt.
 
-The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, biased from a beta multiplier, and the baseband filter's common-mode loop holds its outputs there.
+The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. A cross-coupled doubler of sg13_hv devices, clocked from all four LO pins through equal buffers, lifts vddhv to a rail vpump, and a level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm. The pump runs only while en is high and vddhv is present, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail. Without the LO, vpump and vcasc fall and the mixer is off anyway. Note that the pump does not yet reach its running level from rest at the slow corner; see signoff/pending.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, output mirrors |
+| bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, threshold-referenced transconductor bias, output mirrors |
 | vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
 | casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump, level stack from vcm, 60 pF of MIM |
 | seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
 | lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
-| mixer_path | circuit/mixer_path.sp | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit |
-| upconverter | circuit/upconverter.sp | top level, input kick filter, decoupling, wire-load estimates |
+| mixer_path | circuit/mixer_path.sp, layout/mixer_path.tcl | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit; drawn |
+| upconverter | circuit/upconverter.sp | top level, input kick filter, decoupling, wire-load estimates between blocks |
 
 ### Ports
 
@@ -29,100 +29,100 @@ The transconductor current is set by the gate common mode. vcm_ref outputs the g
 | bbip, bbin, bbqp, bbqn | in | vcm +- 0.1 V | I and Q baseband, full scale 0.1 V peak a pin |
 | loip, loin, loqp, loqn | in | 0 to vdd | quadrature LO, 2 GHz, 50 % duty |
 | outp, outn | out | vddhv +- 0.35 V | RF current into the balun primary, DC through its centre tap |
-| vcm | out | about 0.55 V | common mode for the baseband filter's outputs |
+| vcm | out | 0.50 to 0.75 V | common mode for the baseband filter's outputs, 0.62 V at tt |
 | en, g1, g2, g4 | in | vdd logic | master enable and segment enables, static |
-| vdd | supply | 1.08 to 1.32 V | bias, LO chains, transconductors |
+| vdd | supply | 1.08 to 1.32 V | bias, LO chains, pump clocks, transconductors |
 | vddhv | supply | 1.35 to 1.65 V | cascode bias and the output current's return |
 | gnd | ground | | |
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The vcasc filter takes over 1.5 us to charge after the LO starts, so the whole-circuit decks start vpump near its running level with an .ic and print the change of vcasc over the record.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The pump takes over a microsecond to lift vpump from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.6 vdd) with an .ic, and the tone bench prints the change of vcasc over its record.
+
+The tone bench reads the transconductor's margins and current through shadow devices: copies of segment 4's pair A transconductors and cascode in the bench, whose terminals follow the real nets through VCVS copies. They need net voltages only, which the extracted path keeps, because mixer_path names pair A's drain and degeneration nets of each segment itself.
 
 | Bench | File | Prints |
 |---|---|---|
-| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, vpump, vcasc, dvcasc_mv, and the idle currents with the LO pins at 0 V |
-| casc | bench/casc_bias.sp | vpump, vcasc and their settling after the LO starts, vcasc ripple, block supply current, the worst voltage across each sg13_lv device, vpump_max, dead_vddhv_ma (vddhv at 0 V with the LO running) |
-| gain | bench/gain.tcl | the tone bench at 1, 2, 4 and 8 units: step_1_2_db, step_2_4_db, step_4_8_db, range_db |
-| noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states |
-| startup | bench/startup.sp | start_ns, worst of fast and 1 ms ramps in either order and en toggled |
+| tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, index_peak, stress_gm_v, vpump, vcasc, dvcasc_mv, and the idle currents with the LO pins at 0 V |
+| gain | bench/gain.tcl | the tone at 1, 2, 4 and 8 units, four ngspice runs at once: step_1_2_db, step_2_4_db, step_4_8_db, range_db |
+| noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states with vpump held at the carrier run's mean |
+| bias | bench/bias.sp | vcm, the bias current of one position and the DC modulation index at full scale, one frozen LO state |
+| startup | bench/startup.sp | start_ns of the bias core, worst of fast and 1 ms ramps in either order and en toggled, then pump_ns, the settling of vcasc after the LO starts 300 ns before the end of each case |
 | lo | bench/lo_chain.sp | LO chain edges, delays, duty, spread across segments, power, off states |
+| segments | bench/segments.sp | mixer_path alone: each segment's DC current against its 1, 1, 2, 4 share |
+| sequence (records) | bench/sequence.sp | en toggled with the LO running, and vddhv at 0 V with vdd and the LO up |
+| casc (records) | bench/casc_bias.sp | the cascode gate block on a stand-in mixer load: vpump and vcasc settling, ripple, power, the worst voltage across each sg13_lv device, the dead-rail current |
 
 ngspice has no periodic noise analysis, so every noise figure here is an estimate from .noise on frozen switch states. The method is in tcl/noise.tcl.
 
 ## Build and test
 
-The project needs make, tclsh 8.6 with tcltest, ngspice with the kit's OSDI models, the kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs make, tclsh 8.6 with tcltest, ngspice with the kit's OSDI models, Magic, Netgen and KLayout (with the klayout Python module for the layout picture), the kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off.
+
+    make
+
+draws and extracts mixer_path and runs the main job, the whole circuit's tone at the typical corner on the extracted core, and prints its figures.
 
     make ci
 
-runs the Tcl tests, builds the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `.ci/run` installs the apt packages and calls `make ci`. While designing, `make sim BENCH=tone CORNER=tt` runs one bench at one corner. `make layout` writes build/mixer_path.gds with Magic, and `make layout-png` redraws doc/layout.png from it with KLayout.
+is the test command that `.ci/run` calls after installing its apt packages. It runs the Tcl tests, draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block bench). `make layout-png` redraws doc/layout.png.
+
+make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2700 of the 2743 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
 
 ## Layout
 
 ![mixer_path layout](doc/layout.png)
 
-The I-path mixer_path is drawn by layout/mixer_path.tcl, a Magic script that places the kit's generated devices and draws every wire itself. The Q path is the same cell. Each unit is split into two half units, and the sixteen halves sit in one row in the order 4 2 4 1 4 2 4 0 0 4 2 4 1 4 2 4, so that segments 1, 1, 2 and 4 all have their centroid at the middle of the row. Pair A lies below the output lines and pair B mirrors it above them. In pair B the two columns are swapped, so the devices that feed one output line face each other across it.
+The I-path mixer_path is drawn by layout/mixer_path.tcl, a Magic script that places the kit's generated devices and draws every wire itself. The Q path is the same cell. Each unit is split into two half units, and the sixteen halves sit in one row in the order 4 4 2 4 4 2 1 0 0 1 2 4 4 2 4 4, so that segments 1, 1, 2 and 4 all have their centroid at the middle of the row. The unit segments sit in the middle, so that their buses stay short. Pair A lies below the output lines and pair B mirrors it above them. In pair B the two columns are swapped, so the devices that feed one output line face each other across it.
 
-A half unit is a column of devices at a 10 um pitch. From the output lines outward come the cascodes, the transconductors (4 fingers of 8 um), the rppd degeneration resistors (w 2 um, so two halves make the schematic's 4 um), the switch NMOS and, in an n-well along the edge, the switch PMOS. Every source and drain keeps its Metal2 finger and runs it into the channel between two device rows, where Metal3 buses join the halves of each segment node by node. Ground rails with substrate contacts run between the rows, within 20 um of every NMOS, and a Metal4 strap over the switch row carries the tail current along the row. Shorted dummies end each row, and the ports are labelled at the left end, where Metal2 straps join the two pairs' supplies and baseband lines.
+A half unit is a column of devices at a 10 um pitch. From the output lines outward come the cascodes, the transconductors (4 fingers of 8 um), the rppd degeneration resistors (w 2 um, so two halves make the schematic's 4 um), the switch NMOS and, in an n-well along the edge, the switch PMOS. Every source and drain keeps its Metal2 finger and runs it into the channel between two device rows, where Metal3 buses join the halves of each segment node by node. Each bus spans only its own segment's slots, and the drive lines run on to the ports at the left end. With every bus across the whole row, a unit segment carried 40 to 70 % more capacitance a unit on its switched, degeneration and drain nets than segment 4; now they agree within about 20 %. Ground rails with substrate contacts run between the rows, within 20 um of every NMOS, and a Metal4 strap over the switch row carries the tail current along the row. Shorted dummies end each row, and the ports are labelled at the left end, where Metal2 straps join the two pairs' supplies and baseband lines.
 
 Magic writes rppd without the EXTBlock layer that the kit's rule decks need to see a resistor, so layout/extblock.tcl adds it to the GDS in the same make step.
 
-signoff/mixer_path.toml checks the drawn cell with the kit's DRC deck, matches it with LVS, extracts its wiring capacitance and simulates the extraction in bench/segments.sp. That bench turns pair A of one segment on at a time, with the LO lines and baseband pins driven through 100 ohm, and prints each segment's DC current and its worst departure from the 1, 1, 2, 4 share. The planted fault tests/faults/layout_slot_segment.patch gives the last slot of the row to segment 2, and LVS reports segment 2 at 160 um of transconductor width against 128 um in the schematic.
+signoff/mixer_path.toml checks the drawn cell with the kit's DRC deck, matches it with LVS, extracts its wiring capacitance and simulates the extraction in bench/segments.sp. That bench turns pair A of one segment on at a time, with the LO lines and baseband pins driven through 100 ohm, and prints each segment's DC current and its worst departure from the 1, 1, 2, 4 share (its 1 % bound is the project's own, about 0.09 dB of gain step). The planted fault tests/faults/layout_slot_segment.patch gives the last slot of the row to segment 2, and LVS reports the widths of segments 2 and 4 against the schematic.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS | 64 devices and 15 ports match |
 | Area | 24164 um2, 178.7 um by 135.2 um |
-| Wiring capacitance | 3346 fF in all |
-| Segment ratio error, extracted | 0.0010 % at tt, 0.0010 % at slow, 0.0015 % at fast (limit 1 %) |
-| Unit current, pair A on, extracted | 1.257 mA at tt, 0.741 mA at slow, 1.809 mA at fast |
+| Wiring capacitance | 2743 fF in all |
+| Segment ratio error, extracted | 0.0010 to 0.0015 % over tt, slow and fast (the project's bound 1 %) |
+| Planted fault layout_slot_segment | caught by LVS: segment 2 drawn at 160 um of transconductor width against 128 um |
 
-The extracted wiring load on each port, against the estimate that circuit/upconverter.sp still carries, is below. The output lines and baseband pins carry several times the estimate, most of it coupling to the cascode sources and between the two lines of a pair, so pout and noise must be judged on the extracted core.
+The extracted wiring load on each port is below. The output lines and baseband pins carry several times what the schematic estimated, most of it coupling to the cascode sources and between the two lines of a pair, which is why pout and noise are judged on the extracted core. The estimates in circuit/upconverter.sp now stand only for the routes between blocks.
 
-| Port | Wiring capacitance (fF) | Of which to gnd (fF) | Estimate (fF) |
-|---|---|---|---|
-| outp, outn | 284, 285 | 31, 26 | 40 each |
-| vcasc | 328 | 130 | |
-| bbp, bbn | 189, 187 | 50, 51 | 30 each |
-| a0, a1, a2, a4 | 55, 55, 61, 52 | 4, 4, 7, 17 | 15, 15, 25, 40 |
-| b0, b1, b2, b4 | 55, 55, 61, 52 | 4, 4, 7, 17 | 15, 15, 25, 40 |
-| vdd | 167 | 48 | |
+| Port | Wiring capacitance (fF) | Of which to gnd (fF) |
+|---|---|---|
+| outp, outn | 283, 285 | 31, 26 |
+| vcasc | 327 | 129 |
+| bbp, bbn | 189, 187 | 50, 51 |
+| a0, a1, a2, a4 | 34, 36, 50, 50 | 4, 4, 7, 17 |
+| b0, b1, b2, b4 | 34, 36, 50, 50 | 4, 4, 7, 17 |
+| vdd | 167 | 48 |
 
-Wire resistance is not extracted (parasitics = "c"), and electromigration is not checked.
+These are from Magic's extraction of the committed script (`make extract`), 2743 fF in all. Wire resistance is not extracted (parasitics = "c"), and electromigration is not checked.
 
 ## Results
 
-Schematic simulations of the whole circuit, every block on transistors with estimated wire loads, from the full sign-off run `signoff run signoff/upconverter.toml` in a clean clone of commit 0f6ef5a (verdict SIGNOFF OPEN, every failure on the pending list; 34 minutes on 8 cores, of which 14 are the planted faults). The mismatch rows are the worst of 20 fixed seeds at tt. These figures are from the schematic, because the drawn mixer_path is not yet simulated in the whole circuit, and the model is not built.
+The figures below come from the CI run, `make ci` in a clean clone of commit 484627d (`.ci/run` with an empty HOME, on 8 cores). The whole-circuit benches (tone, gain, noise) simulate the extracted mixer_path in both paths and every other block as a schematic. The mismatch rows are the worst of 20 fixed seeds at tt. Noise is an estimate from .noise, as the specification asks. The schematic column is the tone bench at commit 484627d and the gain bench at commit 54573a1 (the same circuit), at tt with `--schematic`, which simulates mixer_path from its schematic. The noise bench was not run on the schematic. Every whole-circuit figure starts the pump at its running level, which it does not yet reach from rest at slow (see signoff/pending). The model is not built.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Output power, usb_dbm | at least -6 dBm | -2.17 | -3.59 | -1.47 |
-| Receive-band noise, rx_dbc_hz (estimate from .noise) | at most -148 dBc/Hz | -157.0 | -157.8 | -156.3 |
-| Gain step 1 to 2 units | 6 +- 0.5 dB | 6.007 | 5.992 | 6.017 |
-| Gain step 2 to 4 units | 6 +- 0.5 dB | 6.007 | 5.979 | 6.026 |
-| Gain step 4 to 8 units | 6 +- 0.5 dB | 6.014 | 5.943 | 6.060 |
-| Gain range | 18 +- 0.5 dB | 18.03 | 17.91 | 18.10 |
-| Image, worst of 20 seeds | at most -28 dBc | -36.7 | | |
-| LO leakage, worst of 20 seeds | at most -35 dBc | -42.5 | | |
-| Counter-IM at LO - 3 fbb | at most -40 dBc | -46.9 | -38.5 (missed) | -52.7 |
-| Supply power | at most 80 mW at tt | 55.7 | | |
-| Bias start-up, start_ns | at most 2000 ns | 93 | 112 | 82 |
+| Row | Limit | tt | slow | fast | schematic, tt |
+|---|---|---|---|---|---|
+| Output power, usb_dbm (extracted) | at least -6 dBm | -1.18 | -2.34 | -0.53 | -1.38 |
+| Receive-band noise, rx_dbc_hz (estimate from .noise, extracted) | at most -148 dBc/Hz | -157.4 | -158.5 | -156.6 | not run |
+| Gain step 1 to 2 units (extracted) | 6 +- 0.5 dB | 6.173 | 6.176 | 6.173 | 6.005 |
+| Gain step 2 to 4 units (extracted) | 6 +- 0.5 dB | 6.334 | 6.287 | 6.357 | 6.001 |
+| Gain step 4 to 8 units (extracted) | 6 +- 0.5 dB | 6.578 (missed) | 6.445 | 6.676 (missed) | 5.991 |
+| Gain range (extracted) | 18 +- 0.5 dB | 19.08 (missed) | 18.91 (missed) | 19.21 (missed) | 18.00 |
+| Image, worst of 20 seeds (extracted) | at most -28 dBc (stretch -35) | -33.7 |  |  | -98.1, no mismatch |
+| LO leakage, worst of 20 seeds (extracted) | at most -35 dBc | -39.2 |  |  | -88.4, no mismatch |
+| Counter-IM at LO - 3 fbb (extracted) | at most -40 dBc | -50.1 | -48.0 | -51.6 | -53.6 |
+| Supply power (extracted) | at most 80 mW at tt | 66.9 | 52.3 | 81.1 | 65.9 |
+| Bias start-up, start_ns (schematic) | at most 2000 ns | 69 | 90 | 66 |  |
 
-In that run counter-IM missed its limit at the slow corner, where the transconductor left saturation at the crest of the tone (margin_gm_mv -11 mV against 66 mV at tt). The cascode gate has since been raised above vddhv by the pump and level stack. The tone bench on the schematic of commit 77f9b66, run one corner at a time with `signoff sim signoff/upconverter.toml tone --corner C --samples 0` (the crossing with `--corner slow --at temp=85`), reads:
+The gain steps miss on the extracted path while the schematic meets them. A trial netlist without the extracted capacitors on the output lines met them too, so the coupling between each cascode's drain and source fingers is the cause, most likely through the disabled segments' floating cascode sources (doc/failures.rst, "Gain steps on the extracted path"). Both gain rows stay on the pending list.
 
-| Figure | tt | slow | slow at 85 C | fast |
-|---|---|---|---|---|
-| usb_dbm | -2.06 | -3.25 | -3.80 | -1.46 |
-| image_dbc, no mismatch | -79.1 | -79.7 | -81.3 | -81.1 |
-| lo_dbc, no mismatch | -73.0 | -73.2 | -74.7 | -75.5 |
-| cim3_dbc | -48.3 | -41.5 | -47.0 | -53.2 |
-| margin_gm_mv | 143 | 164 | 125 | 132 |
-| margin_casc_mv | 220 | 283 | 125 | 144 |
-| vcasc, V | 1.560 | 1.551 | 1.620 | 1.604 |
-| vpump, V | 2.208 | 2.004 | 1.921 | 2.436 |
-| dvcasc_mv | 0.84 | 0.37 | 0.00 | 1.75 |
-| supply_mw | 57.9 | 39.2 | 44.0 | 82.2 |
+Other figures of the same run, per corner (tt, slow, fast): margin_gm_mv 116, 115, 136, margin_casc_mv 188, 138, 230, peak modulation index 0.47, 0.46, 0.45, vcasc 1.627, 1.694, 1.592 V with vpump 2.20, 2.00, 2.44 V, dvcasc_mv 0.89, 0.55, 1.45, the transconductor's worst terminal-to-terminal voltage 1.211, 1.111, 1.320 V (vdd max 1.32 V), vcm 0.621, 0.718, 0.537 V, and the noise bench's carrier -1.60, -2.63 and -1.07 dBm against the tone's -1.18, -2.34 and -0.53 dBm.
 
-These runs start vpump at its running level. From rest at slow the pump does not reach that level, which is an open item in signoff/pending with the rest of what is not met or not built yet.
+A tone run at tt took 244 s of CPU on the extracted path and 272 s on the schematic (`signoff sim` at commit 484627d under `/usr/bin/time`, with and without `--schematic`). The gain bench runs its four settings as four ngspice processes at once.
