@@ -32,13 +32,15 @@ layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/mixer_path.gds doc/layout.png
 
 # Runs too long for CI, recorded in doc/design_review.rst: every block's
-# shortest bench and the whole circuit at the crossed corners, then the supply
+# shortest bench and the whole circuit at the crossed corners, the segment
+# array's own bench there, then the supply
 # and enable sequences and the cascode-gate block bench
 CROSSINGS := slow_hot,fast_cold_low_hv,ss_bcs,ff_wcs
 records: extract
 	for bench in bias lo startup tone; do \
 	  signoff sim signoff/records/upconverter.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
+	signoff sim signoff/records/mixer_path.toml segments --corner $(CROSSINGS) --samples 0
 	signoff sim signoff/records/upconverter.toml sequence --corner tt,slow,fast --samples 0
 	signoff sim signoff/records/upconverter.toml casc --corner tt,slow,fast --samples 0
 

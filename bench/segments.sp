@@ -8,8 +8,8 @@ rlv lvsource vdd 1
 vhv hvsource 0 {vddhv}
 rhv hvsource vddhv 1
 
-* cascode gate as casc_bias holds it, 20 mV under vddhv behind its 50 ohm filter
-vcasc cascsource 0 {vddhv - 0.02}
+* cascode gate near the level that casc_bias holds at tt, behind its 50 ohm filter
+vcasc cascsource 0 1.6
 rcasc cascsource vcasc 50
 
 * baseband pins at the typical vcm, 100 ohm each

@@ -260,16 +260,62 @@ Gain steps on the extracted path
 --------------------------------
 On the extracted mixer_path the gain bench read steps of 6.17, 6.33 and
 6.58 dB and a range of 19.1 dB at tt, against 6.00, 6.00 and 5.99 dB and
-18.0 dB on the schematic. The 1-unit setting loses about 0.9 dB and the
-8-unit setting gains 0.2 dB. Three trials located it. Bus capacitance a unit
-made equal across the segments within about 20 % moved the range only to
-19.09 dB, and retuning the balun moved nothing. With the extracted
-capacitors on outp and outn left out (a trial netlist, not a design), the
-steps read 6.00, 5.99 and 5.99 dB. Each cascode's drain fingers couple about
-5 fF to its source fingers. The most likely cause, which no run has shown
-yet, is the disabled segments: there the transconductor is off and the
-cascode's source floats at the edge of conduction, so the coupling lets the
-output swing pull the source down and the cascode rectify it, a load that
-grows with the number of segments off. This is not fixed yet. A disabled
-segment would need its cascode held off, or its source held at a low
-impedance, which changes mixer_path and its layout.
+18.0 dB on the schematic (CI run of 484627d). The output per unit grows with
+the number of units enabled, close to N (1 + 0.019 N), so the 1-unit setting
+loses about 0.9 dB and the 8-unit setting gains 0.2 dB against the schematic.
+
+Each cascode's drain fingers couple about 10 fF a unit to its source fingers
+in the extraction (outp to da_p and to pair B's db_n, and the mirror on
+outn), where the schematic's device model has almost none. The trials below
+changed one thing in a copy of the extracted netlist and ran the gain bench's
+decks by hand at tt (1- and 8-unit settings, all four where given).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Trial
+     - Range (dB)
+     - usb_8 (dBm)
+   * - Extraction as drawn
+     - 19.08
+     - -1.18
+   * - Bus capacitance a unit made equal across the segments within 20 %
+     - 19.09
+     -
+   * - Balun tuning capacitor 0.215, 0.18, 0.12 and 0.07 pF (0.25 pF drawn)
+     - 19.13 to 19.19
+     - -0.87 to -0.27
+   * - Cascode gates of the disabled segments tied to ground (steps 6.13, 6.25, 6.34)
+     - 18.72
+     - -1.18
+   * - The same with the balun at 0.07 pF (steps 6.17, 6.34, 6.65)
+     - 19.15
+     - -0.27
+   * - The 32 drain-source couplings of the cascodes to outp and outn left out
+     - 17.76
+     - -1.77
+   * - Each cascode source given an equal coupling to the other output
+     - 17.56
+     - -4.37
+   * - The same with the balun at 0.18 pF
+     - 17.55
+     - -3.68
+   * - Every extracted capacitor on outp and outn left out (steps 6.00, 5.99, 5.99)
+     - 17.98
+     -
+
+So the error is not a detuning of the balun, which moves every setting
+alike, and not mainly the disabled segments, whose cascodes held off remove
+about a third of it. It follows the drain-source coupling of the cascodes,
+most likely as charge that the coupling leaves on a pair's floating source
+while the pair is off and that the pair returns to the output when it
+switches on, a feedback that grows with the number of switching units and
+lifts the 8-unit output by about 0.6 dB. Removing the coupling or cancelling
+it fully overshoots by 0.2 to 0.4 dB, and the cancellation costs 2.5 to 3 dB
+of output that retuning the balun does not bring back. Interpolating between
+these trials, a cancellation of about two thirds would meet the range at tt
+for about 2 dB of output, which the slow corner cannot spare (-2.34 dBm
+against the -3 dBm that the design keeps), and the smallest cap_cmim (2 um
+square, about 6 fF) is larger than the 3 fF that one half-unit column would
+need. No drawn fix is built, and the rows stay open with the drawn figures.
