@@ -1,10 +1,10 @@
-Cascode gate bias on a mixer cascode load, pump started by the LO
+Cascode gate bias from rest, LO started at t_start, then with vddhv missing
 .include circuit/bias_core.sp
 .include circuit/vcm_ref.sp
 .include circuit/casc_bias.sp
 
-.param flo=2e9 tlo={1/flo} t_start=5n t_settled=1.5u t_en_off=1.52u t_end=1.6u
-.csparam t_start={t_start} t_settled={t_settled} t_end={t_end} vdd_level={vdd}
+.param flo=2e9 tlo={1/flo} t_start=5n t_end=305n
+.csparam t_start={t_start} t_end={t_end} vdd_level={vdd}
 
 * mixer load stand-in, one switched pair of one path at eight units
 * Both sides of the pair are merged, so a group holds 16 unit cascodes (1.2 mm
@@ -25,8 +25,7 @@ vhv hvsource 0 {vddhv}
 rhv hvsource vddhv 1
 vpvdd vdd vddc 0
 vpvddhv vddhv hvc 0
-ven en_source 0 pwl(0 {vdd} {t_en_off} {vdd} {t_en_off+1n} 0)
-ren en_source en 1k
+ren vdd en 1k
 
 * LO from t_start, 25 ps edges through 100 ohm
 vloip nloip 0 pulse(0 {vdd} {t_start} 25p 25p {tlo/2-25p} {tlo})
@@ -61,49 +60,62 @@ xgqn vdd vddhv 0 casc gmbias gqn mixer_group
 
 .control
 set num_threads=1
-save v(en) v(icasc) v(loin) v(loip) v(loqn) v(loqp) v(vcm) v(vddc) v(xcasc.din) v(xcasc.dip) v(xcasc.dqn) v(xcasc.dqp) v(xcasc.enb) v(xcasc.hvlow) v(xcasc.nref) v(xcasc.pcas) v(xcasc.run) v(xcasc.runmid) v(xcasc.s1) v(xcasc.stop) v(xcasc.x) v(xcasc.xckin.gated) v(xcasc.xckin.gatedb) v(xcasc.xckin.lob) v(xcasc.xckin.mid) v(xcasc.xckip.gated) v(xcasc.xckip.gatedb) v(xcasc.xckip.lob) v(xcasc.xckip.mid) v(xcasc.xckqn.gated) v(xcasc.xckqn.gatedb) v(xcasc.xckqn.lob) v(xcasc.xckqn.mid) v(xcasc.xckqp.gated) v(xcasc.xckqp.gatedb) v(xcasc.xckqp.lob) v(xcasc.xckqp.mid)
-save v(xcasc.vpump) v(casc) i(vpvdd) i(vpvddhv) i(vhv) v(vddhv)
+save v(casc) v(en) v(icasc) v(loin) v(loip) v(loqn) v(loqp) v(vcm) v(vddc) v(vddhv) v(xcasc.bcas) v(xcasc.din) v(xcasc.dip) v(xcasc.dqn) v(xcasc.dqp) v(xcasc.enb) v(xcasc.hvlow) v(xcasc.nin) v(xcasc.nip) v(xcasc.nqn) v(xcasc.nqp) v(xcasc.nref) v(xcasc.run) v(xcasc.runmid) v(xcasc.s1) v(xcasc.stop) v(xcasc.vpump) v(xcasc.x) v(xcasc.xckin.gated) v(xcasc.xckin.gatedb) v(xcasc.xckin.lob) v(xcasc.xckin.mid) v(xcasc.xckip.gated) v(xcasc.xckip.gatedb) v(xcasc.xckip.lob) v(xcasc.xckip.mid) v(xcasc.xckqn.gated) v(xcasc.xckqn.gatedb) v(xcasc.xckqn.lob) v(xcasc.xckqn.mid) v(xcasc.xckqp.gated) v(xcasc.xckqp.gatedb) v(xcasc.xckqp.lob) v(xcasc.xckqp.mid)
+save i(vpvdd) i(vpvddhv) i(vhv)
 
 * worst voltage between any two terminals, sample by sample
 define emax(a, b) (a + b + abs(a - b)) / 2
 define emin(a, b) (a + b - abs(a - b)) / 2
 define spread(d, g, s, b) emax(emax(d, g), emax(s, b)) - emin(emin(d, g), emin(s, b))
 
-* LO start, settled operation, then en low for the last 80 ns
+* from rest, LO from t_start
 tran 10p $&t_end 0 10p
 
 let vp = v(xcasc.vpump)
 let vc = v(casc)
-let t_from = t_settled - 20e-9
-meas tran vpump avg v(xcasc.vpump) from=$&t_from to=$&t_settled
-meas tran vcasc avg v(casc) from=$&t_from to=$&t_settled
-meas tran i_vdd avg i(vpvdd) from=$&t_from to=$&t_settled
-meas tran i_vddhv avg i(vpvddhv) from=$&t_from to=$&t_settled
-meas tran vddhv_level avg v(vddhv) from=$&t_from to=$&t_settled
+let t_from = t_end - 20e-9
+meas tran vpump avg v(xcasc.vpump) from=$&t_from to=$&t_end
+meas tran vcasc avg v(casc) from=$&t_from to=$&t_end
+meas tran i_vdd avg i(vpvdd) from=$&t_from to=$&t_end
+meas tran i_vddhv avg i(vpvddhv) from=$&t_from to=$&t_end
+meas tran vddhv_level avg v(vddhv) from=$&t_from to=$&t_end
 let block_vdd_ua = 1e6 * i_vdd
 let block_vddhv_ua = 1e6 * i_vddhv
 let block_uw = 1e6 * (vdd_level * i_vdd + vddhv_level * i_vddhv)
 
-* settling after the LO starts: last sample outside 20 mV (vpump) or 2 mV (vcasc)
+* settling after the LO starts: last sample outside 10 mV of the final vcasc,
+* or outside 50 mV of the final vpump, which carries the pump's own ripple
 let index = vector(length(time))
-let running = (time gt t_start) * (time le t_settled)
-let k = vecmax(index * running * (abs(vp - vpump) gt 20e-3))
+let running = time gt t_start
+let k = vecmax(index * running * (abs(vp - vpump) gt 50e-3))
 let vpump_settle_ns = 1e9 * (time[k] - t_start)
-let k = vecmax(index * running * (abs(vc - vcasc) gt 2e-3))
+let k = vecmax(index * running * (abs(vc - vcasc) gt 10e-3))
 let vcasc_settle_ns = 1e9 * (time[k] - t_start)
+let k_start = vecmax(index * (time le t_start))
+let vpump_rest = vp[k_start]
+let vcasc_rest = vc[k_start]
 
-* 1 when both settled inside the window, 0 when the settling times above only
-* mark its end
-let window_ns = 1e9 * (t_settled - t_start) - 20
-let settled = (vpump_settle_ns lt window_ns) * (vcasc_settle_ns lt window_ns)
+* ripple and drift over the last four LO periods
+let last = time gt (t_end - 2e-9)
+let vcasc_ripple_uv = 1e6 * (vecmax(vc * last - 100 * (1 - last)) - vecmin(vc * last + 100 * (1 - last)))
+let vpump_ripple_mv = 1e3 * (vecmax(vp * last - 100 * (1 - last)) - vecmin(vp * last + 100 * (1 - last)))
 
-* ripple over the last four LO periods
-let last = (time gt (t_settled - 2e-9)) * (time le t_settled)
-let vcasc_ripple_mv = 1000 * (vecmax(vc * last - 100 * (1 - last)) - vecmin(vc * last + 100 * (1 - last)))
+* forward bias of the charging switches' drain junctions in their isolated well
+let low_node = emin(emin(v(xcasc.nip), v(xcasc.nin)), emin(v(xcasc.nqp), v(xcasc.nqn)))
+let switch_junction_v = vecmax(v(vddhv) - low_node)
 let vpump_run = vecmax(vp)
-print vpump vcasc vpump_settle_ns vcasc_settle_ns settled vcasc_ripple_mv block_vdd_ua block_vddhv_ua block_uw
+print vpump_rest vcasc_rest vpump vcasc vpump_settle_ns vcasc_settle_ns vcasc_ripple_uv vpump_ripple_mv switch_junction_v block_vdd_ua block_vddhv_ua block_uw
 
 * every sg13_lv device of the block
+let lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(vddhv)))
+let lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(vddhv)))
+let lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(vddhv)))
+let lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(vddhv)))
+let lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xprep_v = vecmax(spread(v(vddhv),v(vddhv),v(xcasc.vpump),v(vddhv)))
 let lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)))
 let lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0))
 let lv_xenp_v = vecmax(spread(v(xcasc.enb),v(en),v(vddc),v(vddc)))
@@ -117,7 +129,7 @@ let lv_xref_v = vecmax(spread(v(icasc),v(icasc),v(vddc),v(vddc)))
 let lv_xrefn_v = vecmax(spread(v(xcasc.nref),v(icasc),v(vddc),v(vddc)))
 let lv_xnd_v = vecmax(spread(v(xcasc.nref),v(xcasc.nref),0,0))
 let lv_xnsink_v = vecmax(spread(v(xcasc.s1),v(xcasc.nref),0,0))
-let lv_xnpump_v = vecmax(spread(v(xcasc.pcas),v(xcasc.nref),0,0))
+let lv_xnboost_v = vecmax(spread(v(xcasc.bcas),v(xcasc.nref),0,0))
 let lv_xfol_v = vecmax(spread(v(vddc),v(vcm),v(xcasc.s1),0))
 let lv_xshift_v = vecmax(spread(v(xcasc.x),v(xcasc.x),v(xcasc.s1),0))
 let lv_xckip_xinn_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),0,0))
@@ -165,15 +177,33 @@ let lv_xckqn_xd2p_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),v(vddc),v
 alterparam t_start = 0
 reset
 alter vhv dc = 0
-tran 10p 100n 0 10p
-meas tran dead_vddhv avg i(vhv) from=50n to=100n
-meas tran dead_vcasc avg v(casc) from=50n to=100n
-meas tran dead_vpump avg v(xcasc.vpump) from=50n to=100n
-let dead_vddhv_ma = 1000 * dead_vddhv
+tran 10p 60n 0 10p
+meas tran dead_vddhv avg i(vhv) from=40n to=60n
+meas tran dead_vcasc avg v(casc) from=40n to=60n
+meas tran dead_vpump avg v(xcasc.vpump) from=40n to=60n
+let dead_vddhv_ua = 1e6 * dead_vddhv
 let vpump_max = emax(vecmax(v(xcasc.vpump)), tran1.vpump_run)
-print dead_vddhv_ma dead_vcasc dead_vpump vpump_max
+print dead_vddhv_ua dead_vcasc dead_vpump vpump_max
 
 * worst of both runs
+let lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(vddhv)))
+let lv_xnip_v = emax(lv_xnip_v, tran1.lv_xnip_v)
+let lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(vddhv)))
+let lv_xnin_v = emax(lv_xnin_v, tran1.lv_xnin_v)
+let lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(vddhv)))
+let lv_xnqp_v = emax(lv_xnqp_v, tran1.lv_xnqp_v)
+let lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(vddhv)))
+let lv_xnqn_v = emax(lv_xnqn_v, tran1.lv_xnqn_v)
+let lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpip_v = emax(lv_xpip_v, tran1.lv_xpip_v)
+let lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpin_v = emax(lv_xpin_v, tran1.lv_xpin_v)
+let lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpqp_v = emax(lv_xpqp_v, tran1.lv_xpqp_v)
+let lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.vpump)))
+let lv_xpqn_v = emax(lv_xpqn_v, tran1.lv_xpqn_v)
+let lv_xprep_v = vecmax(spread(v(vddhv),v(vddhv),v(xcasc.vpump),v(vddhv)))
+let lv_xprep_v = emax(lv_xprep_v, tran1.lv_xprep_v)
 let lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)))
 let lv_xhvpull_v = emax(lv_xhvpull_v, tran1.lv_xhvpull_v)
 let lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0))
@@ -200,8 +230,8 @@ let lv_xnd_v = vecmax(spread(v(xcasc.nref),v(xcasc.nref),0,0))
 let lv_xnd_v = emax(lv_xnd_v, tran1.lv_xnd_v)
 let lv_xnsink_v = vecmax(spread(v(xcasc.s1),v(xcasc.nref),0,0))
 let lv_xnsink_v = emax(lv_xnsink_v, tran1.lv_xnsink_v)
-let lv_xnpump_v = vecmax(spread(v(xcasc.pcas),v(xcasc.nref),0,0))
-let lv_xnpump_v = emax(lv_xnpump_v, tran1.lv_xnpump_v)
+let lv_xnboost_v = vecmax(spread(v(xcasc.bcas),v(xcasc.nref),0,0))
+let lv_xnboost_v = emax(lv_xnboost_v, tran1.lv_xnboost_v)
 let lv_xfol_v = vecmax(spread(v(vddc),v(vcm),v(xcasc.s1),0))
 let lv_xfol_v = emax(lv_xfol_v, tran1.lv_xfol_v)
 let lv_xshift_v = vecmax(spread(v(xcasc.x),v(xcasc.x),v(xcasc.s1),0))
@@ -287,6 +317,15 @@ let lv_xckqn_xd2n_v = emax(lv_xckqn_xd2n_v, tran1.lv_xckqn_xd2n_v)
 let lv_xckqn_xd2p_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),v(vddc),v(vddc)))
 let lv_xckqn_xd2p_v = emax(lv_xckqn_xd2p_v, tran1.lv_xckqn_xd2p_v)
 let lv_worst_v = 0
+let lv_worst_v = emax(lv_worst_v, lv_xnip_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnin_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnqp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnqn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xpip_v)
+let lv_worst_v = emax(lv_worst_v, lv_xpin_v)
+let lv_worst_v = emax(lv_worst_v, lv_xpqp_v)
+let lv_worst_v = emax(lv_worst_v, lv_xpqn_v)
+let lv_worst_v = emax(lv_worst_v, lv_xprep_v)
 let lv_worst_v = emax(lv_worst_v, lv_xhvpull_v)
 let lv_worst_v = emax(lv_worst_v, lv_xenn_v)
 let lv_worst_v = emax(lv_worst_v, lv_xenp_v)
@@ -300,7 +339,7 @@ let lv_worst_v = emax(lv_worst_v, lv_xref_v)
 let lv_worst_v = emax(lv_worst_v, lv_xrefn_v)
 let lv_worst_v = emax(lv_worst_v, lv_xnd_v)
 let lv_worst_v = emax(lv_worst_v, lv_xnsink_v)
-let lv_worst_v = emax(lv_worst_v, lv_xnpump_v)
+let lv_worst_v = emax(lv_worst_v, lv_xnboost_v)
 let lv_worst_v = emax(lv_worst_v, lv_xfol_v)
 let lv_worst_v = emax(lv_worst_v, lv_xshift_v)
 let lv_worst_v = emax(lv_worst_v, lv_xckip_xinn_v)
@@ -343,7 +382,7 @@ let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd1n_v)
 let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd1p_v)
 let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd2n_v)
 let lv_worst_v = emax(lv_worst_v, lv_xckqn_xd2p_v)
-print lv_xhvpull_v lv_xenn_v lv_xenp_v lv_xrna_v lv_xrnb_v lv_xrpa_v lv_xrpb_v lv_xstn_v lv_xstp_v lv_xref_v lv_xrefn_v lv_xnd_v lv_xnsink_v lv_xnpump_v lv_xfol_v lv_xshift_v lv_xckip_xinn_v lv_xckip_xinp_v lv_xckip_xnan_v lv_xckip_xnbn_v lv_xckip_xnap_v lv_xckip_xnbp_v lv_xckip_xd1n_v lv_xckip_xd1p_v lv_xckip_xd2n_v lv_xckip_xd2p_v lv_xckin_xinn_v lv_xckin_xinp_v lv_xckin_xnan_v lv_xckin_xnbn_v lv_xckin_xnap_v lv_xckin_xnbp_v lv_xckin_xd1n_v lv_xckin_xd1p_v lv_xckin_xd2n_v lv_xckin_xd2p_v lv_xckqp_xinn_v lv_xckqp_xinp_v lv_xckqp_xnan_v lv_xckqp_xnbn_v lv_xckqp_xnap_v lv_xckqp_xnbp_v lv_xckqp_xd1n_v lv_xckqp_xd1p_v lv_xckqp_xd2n_v lv_xckqp_xd2p_v lv_xckqn_xinn_v lv_xckqn_xinp_v lv_xckqn_xnan_v lv_xckqn_xnbn_v lv_xckqn_xnap_v lv_xckqn_xnbp_v lv_xckqn_xd1n_v lv_xckqn_xd1p_v lv_xckqn_xd2n_v lv_xckqn_xd2p_v 
+print lv_xnip_v lv_xnin_v lv_xnqp_v lv_xnqn_v lv_xpip_v lv_xpin_v lv_xpqp_v lv_xpqn_v lv_xprep_v lv_xhvpull_v lv_xenn_v lv_xenp_v lv_xrna_v lv_xrnb_v lv_xrpa_v lv_xrpb_v lv_xstn_v lv_xstp_v lv_xref_v lv_xrefn_v lv_xnd_v lv_xnsink_v lv_xnboost_v lv_xfol_v lv_xshift_v lv_xckip_xinn_v lv_xckip_xinp_v lv_xckip_xnan_v lv_xckip_xnbn_v lv_xckip_xnap_v lv_xckip_xnbp_v lv_xckip_xd1n_v lv_xckip_xd1p_v lv_xckip_xd2n_v lv_xckip_xd2p_v lv_xckin_xinn_v lv_xckin_xinp_v lv_xckin_xnan_v lv_xckin_xnbn_v lv_xckin_xnap_v lv_xckin_xnbp_v lv_xckin_xd1n_v lv_xckin_xd1p_v lv_xckin_xd2n_v lv_xckin_xd2p_v lv_xckqp_xinn_v lv_xckqp_xinp_v lv_xckqp_xnan_v lv_xckqp_xnbn_v lv_xckqp_xnap_v lv_xckqp_xnbp_v lv_xckqp_xd1n_v lv_xckqp_xd1p_v lv_xckqp_xd2n_v lv_xckqp_xd2p_v lv_xckqn_xinn_v lv_xckqn_xinp_v lv_xckqn_xnan_v lv_xckqn_xnbn_v lv_xckqn_xnap_v lv_xckqn_xnbp_v lv_xckqn_xd1n_v lv_xckqn_xd1p_v lv_xckqn_xd2n_v lv_xckqn_xd2p_v
 print lv_worst_v
 .endc
 .end

@@ -6,9 +6,9 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 .csparam amp={amp}
 
 * cascode gate pump
-* vpump starts near its running level, because the vcasc filter would take over
-* 1.5 us to charge from the LO start.
-.ic v(xdut.xcasc.vpump)={vddhv+0.6*vdd}
+* vpump starts at its running level, because vcasc would take about 150 ns at
+* slow to settle from rest, far beyond the 10 ns settling of this bench.
+.ic v(xdut.xcasc.vpump)={vddhv+0.8*vdd}
 .csparam tlo={tlo}
 
 * supplies through 1 ohm

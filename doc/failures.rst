@@ -203,8 +203,12 @@ at ss and -30 C, against a clock of 1.08 V. The pumped state holds itself, but
 the pump does not reach it from rest at slow. Two trials at slow did not
 help: 50 kohm rppd resistors that rest the flying nodes at vddhv itself, with
 and without the vpump reservoir cut from 2 pF to 0.3 pF, still left vpump at
-1.53 V 300 ns after the LO started. This is not fixed yet. The charging switch
-needs more gate drive over its body-biased threshold than vdd gives.
+1.53 V 300 ns after the LO started. The charging switch needed more gate
+drive over its body-biased threshold than vdd gives. The charging NMOS now sit
+in an isolated p-well on vddhv, so their threshold carries no body effect (see
+the entries below for how they became LV devices). The block bench at slow
+then reads vpump 2.25 V and vcasc within 10 mV of its final value 152 ns after
+the LO starts from rest.
 
 Start-up bench waiting on an idle pump
 --------------------------------------
@@ -273,3 +277,61 @@ output swing pull the source down and the cascode rectify it, a load that
 grows with the number of segments off. This is not fixed yet. A disabled
 segment would need its cascode held off, or its source held at a low
 impedance, which changes mixer_path and its layout.
+
+HV charging switch too weak without body effect
+-----------------------------------------------
+The first pump with its charging switches in the isolated well kept them as
+sg13_hv_nmos, 8 um in two fingers. In a debug run of the block bench at tt
+the flying nodes' low level stayed 0.4 V below vddhv and vpump sat at 1.22 V
+while the new stack feed drew about 0.35 mA. A 16 um version left vcasc at
+1.68 V, still rising, 200 ns after the LO started at slow. Without body
+effect the hv threshold is still about 0.8 V at ss and -30 C, against a gate
+lift of about 0.9 V. The charging switches are now 3 um sg13_lv_nmos in the
+same isolated well. Their terminals stay within the clock's lift of each
+other, and the block bench reads 1.00 V at most across them at slow.
+
+HV transfer switch too weak at slow
+-----------------------------------
+With LV charging switches and 16 um sg13_hv_pmos transfer switches, a debug
+run at slow showed the flying node's high level at 2.08 V while vpump stayed
+at 1.32 V for over 100 ns, so the transfer PMOS passed only about 0.3 mA with
+0.77 V across it. Its gate drive is the same clock lift of about 0.9 V. The
+transfer switches are now 4 um sg13_lv_pmos in an n-well on vpump. To keep
+their terminals within the clock's lift from the first edge, vpump rests near
+vddhv less an LV threshold through an LV diode (xprep) in the isolated well,
+instead of an hv diode with its body on gnd.
+
+Stack feed stuck on with vpump low
+----------------------------------
+The stack feed compares a copy of the stack current (xsrep into xsd) against
+half of nref and drives xboost from the difference. In its first version at
+tt the pump could not carry the feed's 1 mA, vpump fell to 1.2 V, the copy
+lost its drain headroom and read low, and the feed stayed on. After 300 ns
+the block bench read vpump 1.83 V and vcasc 1.74 V, still moving. The stronger
+LV pump switches and wider sense mirror (xsd, xsm) fixed it. The feed works
+only while vpump stays above vcasc by about 0.3 V.
+
+vcasc drift after the LO start with the stack feed
+--------------------------------------------------
+With the stack fed by xboost and the filter at 45 pF, the tone bench at tt
+(`signoff sim signoff/upconverter.toml tone --corner tt --samples 0`) reads
+dvcasc_mv = 13.2 against 2. In a debug copy of that run vcasc fell from 1.645
+to 1.617 V in the first nanosecond as the cascodes took their channel charge,
+and then recovered at only 0.4 mV/ns. The loop's second pole sits at the gate
+of xboost, which carries about 1 uA in xbd against some 80 fF, so the loop
+settles with a time constant near 9 ns, close to the bench's 10 ns settling
+and 32 ns record. The old stack with a fixed mirror settled too slowly to
+drift much over the record but took microseconds from rest. This is not
+fixed yet. A faster loop needs more current in the stack and in xbd, or a
+smaller xboost gate.
+
+Pump current back into vddhv at fast
+------------------------------------
+The LV switches conduct in both directions while the clocks cross. At fast
+a debug run of the block bench read -0.2 to -0.29 mA at the vddhv pin, that
+is, current returned into vddhv, with 2.8 to 2.9 mA from vdd. Both the charging
+and the transfer switch of a node are partly on while the other node passes
+mid-swing, so charge flows from vpump back to vddhv through them. Smaller
+switches or slower drivers made it worse, because the crossing lasts longer.
+This is not fixed yet.
+
