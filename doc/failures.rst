@@ -217,7 +217,9 @@ With the pump in, the start-up bench at tt printed start_ns = 19424 against
 less a threshold and the stack's current source is off. The bench waits for
 vcasc to come within 2 % of its final value, and vcasc, held on 60 pF and fed
 only by subthreshold currents, takes about 19 us to reach its resting 0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
-This is not fixed yet.
+vpump now rests near vddhv less an LV threshold and the stack feed holds vcasc
+at vpump without the LO (0.905 V at slow). The start-up bench at slow reads
+start_ns = 90.4 and pump_ns = 161.7.
 
 Pump clock power over its budget
 --------------------------------
@@ -228,6 +230,10 @@ buffers are sized for 50 ps edges into 300 fF, and their own gate and drain
 charge at 2 GHz costs about as much as the flying caps. This is not fixed yet.
 Smaller drivers with slower edges are the first thing to try, but the pump
 has little margin at slow, so they need the block bench at every corner.
+With the LV pump switches the short block bench reads 2.03 mW at tt and
+2.86 mW at fast. Drivers cut to three quarters made no useful change, because
+slower edges lengthen the clock crossing in which the switches return charge
+to vddhv (see below).
 
 Edge overshoot in the pump clock
 --------------------------------
@@ -236,7 +242,8 @@ buffers' sg13_lv devices at fast (vdd 1.32 V), worst on the series PMOS of the
 gate. The static control gates of the same block stay within 15 mV of vdd,
 so the excess comes with the clock's switching, most likely from Miller
 coupling of the 25 ps LO edges into the internal nodes. Its duration was not
-measured. This is not fixed yet.
+measured. This is not fixed yet. The short block bench reads 1.405 V at fast,
+worst on the gate's NMOS xnbn, and 1.287 V at tt.
 
 Pump clock at a vddhv swing, tried and withdrawn
 ------------------------------------------------
