@@ -324,13 +324,13 @@ With the stack fed by xboost and the filter at 45 pF, the tone bench at tt
 (`signoff sim signoff/upconverter.toml tone --corner tt --samples 0`) reads
 dvcasc_mv = 13.2 against 2. In a debug copy of that run vcasc fell from 1.645
 to 1.617 V in the first nanosecond as the cascodes took their channel charge,
-and then recovered at only 0.4 mV/ns. The loop's second pole sits at the gate
-of xboost, which carries about 1 uA in xbd against some 80 fF, so the loop
-settles with a time constant near 9 ns, close to the bench's 10 ns settling
+and then recovered at only 0.4 mV/ns, close to the bench's 10 ns settling
 and 32 ns record. The old stack with a fixed mirror settled too slowly to
-drift much over the record but took microseconds from rest. This is not
-fixed yet. A faster loop needs more current in the stack and in xbd, or a
-smaller xboost gate.
+drift much over the record but took microseconds from rest. A trial in the
+same debug copy with xboost and xbd at half their widths, which halves the
+capacitance on the gate of xboost, read a drift of 12.3 mV, and the gate of
+xboost moved by only 0.12 V during the recovery. The loop's gain for a small
+sag, not the pole at that gate, limits the recovery. This is not fixed yet.
 
 Pump current back into vddhv at fast
 ------------------------------------
