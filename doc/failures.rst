@@ -218,8 +218,8 @@ less a threshold and the stack's current source is off. The bench waits for
 vcasc to come within 2 % of its final value, and vcasc, held on 60 pF and fed
 only by subthreshold currents, takes about 19 us to reach its resting 0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
 vpump now rests near vddhv less an LV threshold and the stack feed holds vcasc
-at vpump without the LO (0.905 V at slow). The start-up bench at slow reads
-start_ns = 90.4 and pump_ns = 161.7.
+at vpump without the LO (0.905 V at slow). The start-up bench reads
+start_ns = 90.4 and pump_ns = 161.7 at slow, and 68.0 and 75.5 at tt.
 
 Pump clock power over its budget
 --------------------------------
