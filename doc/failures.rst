@@ -203,8 +203,12 @@ at ss and -30 C, against a clock of 1.08 V. The pumped state holds itself, but
 the pump does not reach it from rest at slow. Two trials at slow did not
 help: 50 kohm rppd resistors that rest the flying nodes at vddhv itself, with
 and without the vpump reservoir cut from 2 pF to 0.3 pF, still left vpump at
-1.53 V 300 ns after the LO started. This is not fixed yet. The charging switch
-needs more gate drive over its body-biased threshold than vdd gives.
+1.53 V 300 ns after the LO started. The charging switch needed more gate
+drive over its body-biased threshold than vdd gives. The charging NMOS now sit
+in an isolated p-well on vddhv, so their threshold carries no body effect (see
+the entries below for how they became LV devices). The block bench at slow
+then reads vpump 2.25 V and vcasc within 10 mV of its final value 152 ns after
+the LO starts from rest.
 
 Start-up bench waiting on an idle pump
 --------------------------------------
@@ -213,7 +217,9 @@ With the pump in, the start-up bench at tt printed start_ns = 19424 against
 less a threshold and the stack's current source is off. The bench waits for
 vcasc to come within 2 % of its final value, and vcasc, held on 60 pF and fed
 only by subthreshold currents, takes about 19 us to reach its resting 0.65 V. The bias core itself starts as before (ivcm 78.5 uA, icasc 96.7 uA).
-This is not fixed yet.
+vpump now rests near vddhv less an LV threshold and the stack feed holds vcasc
+at vpump without the LO (0.905 V at slow). The start-up bench reads
+start_ns = 90.4 and pump_ns = 161.7 at slow, and 68.0 and 75.5 at tt.
 
 Pump clock power over its budget
 --------------------------------
@@ -224,6 +230,10 @@ buffers are sized for 50 ps edges into 300 fF, and their own gate and drain
 charge at 2 GHz costs about as much as the flying caps. This is not fixed yet.
 Smaller drivers with slower edges are the first thing to try, but the pump
 has little margin at slow, so they need the block bench at every corner.
+With the LV pump switches the short block bench reads 2.03 mW at tt and
+2.86 mW at fast. Drivers cut to three quarters made no useful change, because
+slower edges lengthen the clock crossing in which the switches return charge
+to vddhv (see below).
 
 Edge overshoot in the pump clock
 --------------------------------
@@ -232,7 +242,8 @@ buffers' sg13_lv devices at fast (vdd 1.32 V), worst on the series PMOS of the
 gate. The static control gates of the same block stay within 15 mV of vdd,
 so the excess comes with the clock's switching, most likely from Miller
 coupling of the 25 ps LO edges into the internal nodes. Its duration was not
-measured. This is not fixed yet.
+measured. This is not fixed yet. The short block bench reads 1.405 V at fast,
+worst on the gate's NMOS xnbn, and 1.287 V at tt.
 
 Pump clock at a vddhv swing, tried and withdrawn
 ------------------------------------------------
@@ -319,3 +330,61 @@ for about 2 dB of output, which the slow corner cannot spare (-2.34 dBm
 against the -3 dBm that the design keeps), and the smallest cap_cmim (2 um
 square, about 6 fF) is larger than the 3 fF that one half-unit column would
 need. No drawn fix is built, and the rows stay open with the drawn figures.
+
+HV charging switch too weak without body effect
+-----------------------------------------------
+The first pump with its charging switches in the isolated well kept them as
+sg13_hv_nmos, 8 um in two fingers. In a debug run of the block bench at tt
+the flying nodes' low level stayed 0.4 V below vddhv and vpump sat at 1.22 V
+while the new stack feed drew about 0.35 mA. A 16 um version left vcasc at
+1.68 V, still rising, 200 ns after the LO started at slow. Without body
+effect the hv threshold is still about 0.8 V at ss and -30 C, against a gate
+lift of about 0.9 V. The charging switches are now 3 um sg13_lv_nmos in the
+same isolated well. Their terminals stay within the clock's lift of each
+other, and the block bench reads 1.00 V at most across them at slow.
+
+HV transfer switch too weak at slow
+-----------------------------------
+With LV charging switches and 16 um sg13_hv_pmos transfer switches, a debug
+run at slow showed the flying node's high level at 2.08 V while vpump stayed
+at 1.32 V for over 100 ns, so the transfer PMOS passed only about 0.3 mA with
+0.77 V across it. Its gate drive is the same clock lift of about 0.9 V. The
+transfer switches are now 4 um sg13_lv_pmos in an n-well on vpump. To keep
+their terminals within the clock's lift from the first edge, vpump rests near
+vddhv less an LV threshold through an LV diode (xprep) in the isolated well,
+instead of an hv diode with its body on gnd.
+
+Stack feed stuck on with vpump low
+----------------------------------
+The stack feed compares a copy of the stack current (xsrep into xsd) against
+half of nref and drives xboost from the difference. In its first version at
+tt the pump could not carry the feed's 1 mA, vpump fell to 1.2 V, the copy
+lost its drain headroom and read low, and the feed stayed on. After 300 ns
+the block bench read vpump 1.83 V and vcasc 1.74 V, still moving. The stronger
+LV pump switches and wider sense mirror (xsd, xsm) fixed it. The feed works
+only while vpump stays above vcasc by about 0.3 V.
+
+vcasc drift after the LO start with the stack feed
+--------------------------------------------------
+With the stack fed by xboost and the filter at 45 pF, the tone bench at tt
+(`signoff sim signoff/upconverter.toml tone --corner tt --samples 0`) reads
+dvcasc_mv = 13.2 against 2. In a debug copy of that run vcasc fell from 1.645
+to 1.617 V in the first nanosecond as the cascodes took their channel charge,
+and then recovered at only 0.4 mV/ns, close to the bench's 10 ns settling
+and 32 ns record. The old stack with a fixed mirror settled too slowly to
+drift much over the record but took microseconds from rest. A trial in the
+same debug copy with xboost and xbd at half their widths, which halves the
+capacitance on the gate of xboost, read a drift of 12.3 mV, and the gate of
+xboost moved by only 0.12 V during the recovery. The loop's gain for a small
+sag, not the pole at that gate, limits the recovery. This is not fixed yet.
+
+Pump current back into vddhv at fast
+------------------------------------
+The LV switches conduct in both directions while the clocks cross. At fast
+a debug run of the block bench read -0.2 to -0.29 mA at the vddhv pin, that
+is, current returned into vddhv, with 2.8 to 2.9 mA from vdd. Both the charging
+and the transfer switch of a node are partly on while the other node passes
+mid-swing, so charge flows from vpump back to vddhv through them. Smaller
+switches or slower drivers made it worse, because the crossing lasts longer.
+This is not fixed yet.
+
