@@ -22,7 +22,7 @@ set ratio 64
 set offset 80e6
 set kmax 7
 set amplitude 0.1
-set tsettle 10e-9
+set tsettle 20e-9
 set load 50.0
 set sweep_step 2e-3
 
@@ -92,7 +92,11 @@ proc copy_lines {copy args} {
     lassign [expr {$lo eq "run" ? {0 0} : $lo}] high_i high_q
     foreach {pin delay level} [list ip 0 $high_i in 0.5 [expr {1 - $high_i}] \
                                     qp 0.25 $high_q qn 0.75 [expr {1 - $high_q}]] {
-        if {$lo eq "run"} {
+        if {$lo eq "run" && $delay in {0 0.75}} {
+            # high at t = 0, as in the tone bench
+            set fall [expr {fmod($delay + 0.5, 1.0) * $period}]
+            set wave "pulse({vdd} 0 $fall 25p 25p [expr {$period / 2 - 25e-12}] $period)"
+        } elseif {$lo eq "run"} {
             set wave "pulse(0 {vdd} [expr {$delay * $period}] 25p 25p [expr {$period / 2 - 25e-12}] $period)"
         } else {
             set wave "dc [expr {$level ? "{vdd}" : "0"}]"
@@ -363,9 +367,9 @@ set sweep [write_deck lo_sweep "Up-converter LO chain stages, trip point sweep" 
 # Carrier: short transient at full scale with the outputs at AC ground
 
 set body [copy_lines tr -lo run -baseband tone]
-# The pump takes over a microsecond to lift its rail from rest, so the carrier
+# The pump takes up to 150 ns to lift its rail from rest, so the carrier
 # starts it near its running level, as the tone bench does.
-lappend body ".ic v(xtr.xcasc.vpump)={vddhv+0.6*vdd}"
+lappend body ".ic v(xtr.xcasc.vpump)={vddhv+0.8*vdd}"
 set record [expr {1.0 / $fbb}]
 set save [list i(vprobep_tr) i(vproben_tr) v(vdd_tr)]
 set edges {}

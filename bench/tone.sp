@@ -2,12 +2,14 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 .include circuit/upconverter.sp
 .include bench/balun.sp
 
-.param flo=2e9 fbb={flo/64} amp=0.1 tlo={1/flo} trec={1/fbb} tsettle=10n
+.param flo=2e9 fbb={flo/64} amp=0.1 tlo={1/flo} trec={1/fbb} tsettle=20n
 .csparam amp={amp}
 
 * cascode gate pump
 * vpump starts at its running level, because vcasc would take about 150 ns at
-* slow to settle from rest, far beyond the 10 ns settling of this bench.
+* slow to settle from rest. From the pumped state vcasc still moves about
+* 10 mV to its running level with a time constant near 7 ns, so the record
+* starts after 20 ns of settling.
 .ic v(xdut.xcasc.vpump)={vddhv+0.8*vdd}
 .csparam tlo={tlo}
 
@@ -39,10 +41,13 @@ rqp sqp bbqp 100
 rqn sqn bbqn 100
 
 * quadrature LO, 25 ps edges through 100 ohm, Q lagging I
-vloip nloip 0 pulse(0 {vdd} 0 25p 25p {tlo/2-25p} {tlo})
+* loip and loqn start high, as a running LO has them at t = 0. With every pin
+* low at the operating point the cascodes took their channel charge from vcasc
+* at the first edge, and vcasc was still recovering over the record.
+vloip nloip 0 pulse({vdd} 0 {tlo/2} 25p 25p {tlo/2-25p} {tlo})
 vloin nloin 0 pulse(0 {vdd} {tlo/2} 25p 25p {tlo/2-25p} {tlo})
 vloqp nloqp 0 pulse(0 {vdd} {tlo/4} 25p 25p {tlo/2-25p} {tlo})
-vloqn nloqn 0 pulse(0 {vdd} {3*tlo/4} 25p 25p {tlo/2-25p} {tlo})
+vloqn nloqn 0 pulse({vdd} 0 {tlo/4} 25p 25p {tlo/2-25p} {tlo})
 rloip nloip loip 100
 rloin nloin loin 100
 rloqp nloqp loqp 100
