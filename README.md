@@ -10,13 +10,13 @@ Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set o
 
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, and the baseband filter's common-mode loop holds its outputs there. The replica's current must follow the transconductor's signal current, v / (R + 1/gm) with R of rppd, or the modulation index moves with the corner and counter-IM with its square. A beta multiplier's 1/(mu R^2) does not: it gave a DC index of 0.53 at tt and 0.70 at slow. bias_core therefore feeds the replica from a near-threshold Vgs over rppd (two stacked diodes in moderate inversion and a follower), which falls with temperature and rises at the slow process as R + 1/gm does. The beta multiplier only feeds that stack and starts the core. Bench bias reads a DC index of 0.40 to 0.45 over every corner and crossing, at 6.85 mA a transconductor position at tt.
 
-The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. A cross-coupled doubler of sg13_hv devices, clocked from all four LO pins through equal buffers, lifts vddhv to a rail vpump, and a level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm. The pump runs only while en is high and vddhv is present, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail. Without the LO, vpump and vcasc fall and the mixer is off anyway. Note that the pump does not yet reach its running level from rest at the slow corner; see signoff/pending.
+The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. Two cross-coupled doublers, clocked from all four LO pins through equal buffers, lift vddhv to a rail vpump. Their switches are sg13_lv devices: the charging NMOS sit in an isolated p-well on vddhv, so they carry no body effect, and the transfer PMOS sit in an n-well on vpump, so every terminal of a switch stays within the clock's lift of about 0.85 vdd of the others. A level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm, and a feed that compares a copy of the stack current with its reference gives up to 40 times the stack current while vcasc is low, so vcasc settles within 160 ns of the LO start from rest. The pump runs only while en is high and vddhv is present, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail. Without the LO, vpump and vcasc fall and the mixer is off anyway.
 
 | Block | File | Contents |
 |---|---|---|
 | bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, threshold-referenced transconductor bias, output mirrors |
 | vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
-| casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump, level stack from vcm, 60 pF of MIM |
+| casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump, level stack from vcm with its feed, 45 pF of MIM |
 | seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
 | lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
 | mixer_path | circuit/mixer_path.sp, layout/mixer_path.tcl | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit; drawn |
@@ -37,7 +37,7 @@ The cascode gate sits above vddhv, because at the slow corner a cascode gate at 
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 10 ns of settling. The pump takes over a microsecond to lift vpump from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.6 vdd) with an .ic, and the tone bench prints the change of vcasc over its record.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to 160 ns to lift vpump from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, and the tone bench prints the change of vcasc over its record.
 
 The tone bench reads the transconductor's margins and current through shadow devices: copies of segment 4's pair A transconductors and cascode in the bench, whose terminals follow the real nets through VCVS copies. They need net voltages only, which the extracted path keeps, because mixer_path names pair A's drain and degeneration nets of each segment itself.
 
