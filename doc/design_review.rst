@@ -169,13 +169,13 @@ plan. Its findings:
      - serious
      - Start every whole-circuit deck from the pumped state, or settle the
        pump inside the benches' settling.
-     - The tone, gain and noise decks start vpump at vddhv + 0.6 vdd through
-       an .ic, and the tone bench prints dvcasc_mv, the change of vcasc
-       between the first and last LO period of the record. CI run: 0.89,
-       0.55 and 1.45 mV at tt, slow and fast (limit 2 mV), vpump 2.20, 2.00
-       and 2.44 V. Open: from rest the pump does not reach that level at
-       slow, and at no corner within 300 ns of the LO starting (row 17 and
-       the pending list).
+     - The tone, gain and noise decks start vpump at vddhv + 0.8 vdd through
+       an .ic and the LO pins in the state of a running LO at t = 0, settle
+       20 ns, and the tone bench prints dvcasc_mv, the change of vcasc
+       between the first and last LO period of the record. Tone runs at
+       commit 99dbea0: 1.44, 2.46 and 0.91 mV at tt, slow and fast (limit
+       2 mV). At slow vcasc relaxes about 5 mV from its operating point with
+       a time constant near 20 ns, so 2.46 mV is listed (casc_tone_drift).
    * - 14
      - A start-up bench that runs the LO through its 1 ms ramps holds about
        4 million LO periods a case.
@@ -184,16 +184,18 @@ plan. Its findings:
        sources' delay in the last 300 ns of each case.
      - bench/startup.sp does so, prints start_ns from the bias currents
        before the LO starts and pump_ns from vcasc after it. CI run:
-       start_ns 69, 90, 66 ns at tt, slow and fast (limit 2000 ns); pump_ns 287, 273, 291 ns, nearly the whole 300 ns window: vcasc is still moving at its end, listed as casc_pump_start.
+       start_ns 69, 90, 66 ns at tt, slow and fast (limit 2000 ns). With
+       the isolated-well pump (row 17) the runs at commits 007669a and
+       ecbcdd9 read pump_ns 75.5, 161.7 and 45.9 ns at tt, slow and fast,
+       and 56 to 154 ns at the four crossings, inside the 300 ns window.
    * - 15
      - vdd up, LO running and vddhv at 0 V: a pumped vcasc lets the off
        transconductors feed 15 to 26 mA into the unpowered vddhv rail.
      - serious
      - The pump is clocked only while en is high and a detector sees vddhv.
-     - Block bench casc, dead-rail analysis: -0.0036 mA at tt and -0.013 mA
-       at fast into vddhv, so no current flows into the unpowered rail. At slow that analysis fails its
-       operating point, listed as open. bench/sequence.sp holds the same case
-       for the whole circuit and is not run yet.
+     - Block bench casc, dead-rail case with the isolated-well pump:
+       6.9, -2.8 and -14.5 uA into vddhv at slow, tt and fast, leakage only.
+       The case where vddhv is lost while the pump runs is row 25.
    * - 16
      - A bias flat over temperature does not hold the index: gm rises about
        18 % from 27 to -30 C and bcs rppd is 10 % low, so the index reaches
@@ -234,8 +236,11 @@ extracted netlist.
      - Done as a trial at fLO/2 with 870 fF: the divider missed 101 of 200
        periods at slow and vpump reached 1.9 V, and the tone bench read a
        vcasc drift of 3.7 mV with a faster vcasc. Withdrawn (doc/failures.rst,
-       "Pump clock at a vddhv swing, tried and withdrawn"). Open in the
-       pending list as casc_pump_start.
+       "Pump clock at a vddhv swing, tried and withdrawn"). The pump now
+       keeps its LV clocks and uses sg13_lv switches, the charging NMOS in an
+       isolated p-well on vddhv, so no body effect is left (rows 24 to 28
+       review that change). Block bench casc: vcasc within 10 mV 152, 69 and
+       40 ns after the LO starts from rest at slow, tt and fast.
    * - 18
      - A static toggle at 2 GHz has no timing margin at ss and 1.08 V, and a
        missed toggle stops the pump.
@@ -307,9 +312,11 @@ Crossed corners
 
 Every block's shortest bench and the whole circuit's tone bench ran once at
 the crossings that the specification's ranges allow, through
-signoff/records/upconverter.toml (`make records`), on the schematic for bias
-and lo and on the extracted path for tone. The tone bench starts the pump at
-its running level.
+signoff/records/upconverter.toml and signoff/records/mixer_path.toml
+(`make records`): on the schematic for bias, lo and startup, on the extracted
+path for segments and tone. The tone bench starts the pump near its running
+level and the LO pins in their running state. The startup bench starts the
+pump from rest.
 
 .. list-table::
    :header-rows: 1
@@ -330,53 +337,62 @@ its running level.
      - 0.82, 8.9, ok
      - 2.05, 5.7, ok
      - 0.32, 9.1, ok
+   * - startup: start_ns (limit 2000), pump_ns
+     - 135.5, 153.7
+     - 63.1, 56.2
+     - 89.0, 138.0
+     - 48.2, 58.4
+   * - segments: ratio_error_pct (limit 1 %)
+     - 0.0008
+     - 0.0013
+     - 0.0010
+     - 0.0014
    * - tone: usb_dbm
-     - -3.95
-     - 0.51
-     - -0.08
-     - -3.13
+     - -3.96
+     - 0.47
+     - -0.20
+     - -3.14
    * - tone: cim3_dbc
-     - -46.9
-     - -47.9
-     - -46.2
-     - -48.2
+     - -47.2
+     - -45.8
+     - -42.6
+     - -48.1
    * - tone: margin_gm_mv, margin_casc_mv
-     - 100, 127
-     - 109, **2.1**
-     - 100, **-7.7**
-     - 144, 399
+     - 121, 106
+     - 120, **-5.9**
+     - 128, **-28.3**
+     - 133, 411
    * - tone: index_peak, dvcasc_mv
-     - 0.46, 0.50
-     - 0.48, 1.77
-     - 0.45, 1.89
-     - 0.48, 0.74
+     - 0.46, 1.92
+     - 0.48, 0.54
+     - 0.44, 1.65
+     - 0.48, **2.51**
    * - tone: stress_gm_v (vdd max 1.32 V)
-     - 1.10
+     - 1.096
      - **1.330**
-     - 1.12
+     - 1.116
      - 1.319
    * - tone: lo_dbc, image_dbc, no mismatch
-     - -59.8, -101.4
-     - -63.1, -82.9
-     - -61.0, -86.7
-     - -60.0, -86.1
+     - -59.7, -95.6
+     - -63.3, -89.6
+     - -60.8, -82.9
+     - -61.4, -84.7
    * - tone: supply_mw
-     - 49.4
+     - 49.5
      - 76.7
-     - 58.1
-     - 72.7
+     - 58.2
+     - 72.5
 
-Every row of the specification holds at the four crossings. Two design
-targets do not, and both stand in the pending list: the cascode's margin at
-the output trough falls to 2.1 and -7.7 mV where vddhv is 1.35 V and the
+Every row of the specification holds at the four crossings. Some design
+targets do not, and they stand in the pending list. The cascode's margin at
+the output trough falls to -5.9 and -28.3 mV where vddhv is 1.35 V and the
 transconductance is highest (ff at -30 C, and ss with bcs passives), because
-the output swings past the 0.35 V of the plan (usb_dbm 0.51 and -0.08), and
-the transconductor sees 1.330 V between two terminals at ff, -30 C, 10 mV over
-vdd max. Counter-IM stays at -46.2 and -47.9 dBc there. The start-up and
-segments benches were not run at the crossings. The ss, 85 C crossing's tone
-figures come from its first transient (the deck then still held a second,
-idle transient, which failed its time step), read by bench/tone_post.tcl from
-its tone.dat. Runs: bias at commit 54573a1, lo and the tone at the first and
-third crossings at commit e84626f, the tone at the other two at commit
-484627d, all with `signoff sim signoff/records/upconverter.toml BENCH
---corner C --samples 0`.
+the output swings past the 0.35 V of the plan (usb_dbm 0.47 and -0.20) while
+vcasc, referenced to ground, sits high at the slow process. Counter-IM there
+reads -45.8 and -42.6 dBc, inside the specification's -40 dBc but past the
+-46 dBc that the design keeps elsewhere. The transconductor sees 1.330 V
+between two terminals at ff and -30 C, 10 mV over vdd max, and vcasc moves
+2.51 mV over the record at ff with wcs passives. Runs: bias at commit
+54573a1, lo at commit e84626f, segments at commit e18748e, startup at commit
+ecbcdd9 and tone at commit 99dbea0 (both with the isolated-well pump), each
+with `signoff sim signoff/records/CONFIG.toml BENCH --corner C --samples 0`.

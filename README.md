@@ -121,7 +121,7 @@ The figures below come from the CI run, `make ci` in a clean clone of commit 484
 | Supply power (extracted) | at most 80 mW at tt | 66.9 | 52.3 | 81.1 | 65.9 |
 | Bias start-up, start_ns (schematic) | at most 2000 ns | 69 | 90 | 66 |  |
 
-The gain steps miss on the extracted path while the schematic meets them. A trial netlist without the extracted capacitors on the output lines met them too, so the coupling between each cascode's drain and source fingers is the cause, most likely through the disabled segments' floating cascode sources (doc/failures.rst, "Gain steps on the extracted path"). Both gain rows stay on the pending list.
+The gain steps miss on the extracted path while the schematic meets them. The extraction couples each cascode's drain fingers to its source fingers by about 10 fF a unit, and the output a unit then grows with the number of units enabled, close to N (1 + 0.019 N). Eight trials on copies of the extracted netlist (doc/failures.rst, "Gain steps on the extracted path") showed that retuning the balun moves every setting alike, that holding the disabled segments' cascodes off removes a third of the error, and that removing or fully cancelling the coupling overshoots. No drawn fix is built, and both gain rows stay on the pending list.
 
 Other figures of the same run, per corner (tt, slow, fast): margin_gm_mv 116, 115, 136, margin_casc_mv 188, 138, 230, peak modulation index 0.47, 0.46, 0.45, vcasc 1.627, 1.694, 1.592 V with vpump 2.20, 2.00, 2.44 V, dvcasc_mv 0.89, 0.55, 1.45, the transconductor's worst terminal-to-terminal voltage 1.211, 1.111, 1.320 V (vdd max 1.32 V), vcm 0.621, 0.718, 0.537 V, and the noise bench's carrier -1.60, -2.63 and -1.07 dBm against the tone's -1.18, -2.34 and -0.53 dBm.
 
