@@ -181,9 +181,10 @@ tran 10p 60n 0 10p
 meas tran dead_vddhv avg i(vhv) from=40n to=60n
 meas tran dead_vcasc avg v(casc) from=40n to=60n
 meas tran dead_vpump avg v(xcasc.vpump) from=40n to=60n
+meas tran dead_stop min v(xcasc.stop) from=0 to=60n
 let dead_vddhv_ua = 1e6 * dead_vddhv
 let vpump_max = emax(vecmax(v(xcasc.vpump)), tran1.vpump_run)
-print dead_vddhv_ua dead_vcasc dead_vpump vpump_max
+print dead_vddhv_ua dead_vcasc dead_vpump dead_stop vpump_max
 
 * worst of both runs
 let lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(vddhv)))

@@ -72,6 +72,15 @@ xres vpump gnd cap_cmim w=36.5u l=36.5u                     ; 2 pF reservoir
 * switches see no more than the clock's lift on the first edges.
 xprep vddhv vddhv vpump vddhv sg13_lv_nmos w=2u l=0.13u             ; in the isolated well
 
+* discharge while stopped
+* The reservoir and the filter would hold their charge for tens of microseconds
+* after a stop. A restart would then lift a latched flying node far above
+* vpump, and a lost vddhv would leave vcasc high over the dead rail. While stop
+* is high xdump drains vpump down to where xprep holds it, at the cost of a
+* standby current of about 25 uA from vddhv, and xclamp grounds vcasc.
+xdump vpump stop gnd gnd sg13_hv_nmos w=1.2u l=1u               ; about 25 uA at tt, 2.6 pF down by 1.3 V in about 100 ns at fast
+xclamp vcasc stop gnd gnd sg13_hv_nmos w=10u l=0.45u            ; about 0.5 mA, 45 pF down in about 150 ns
+
 * bias current
 xref ibias ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4             ; takes the bias_core current, about 100 uA
 xrefn nref ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=2             ; half

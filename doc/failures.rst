@@ -388,3 +388,61 @@ mid-swing, so charge flows from vpump back to vddhv through them. Smaller
 switches or slower drivers made it worse, because the crossing lasts longer.
 This is not fixed yet.
 
+
+Pump left charged after a stop
+------------------------------
+When the pump stops (en low, or vddhv missing), the clocks are held low but
+nothing drained vpump or vcasc. The 2 pF reservoir keeps its running level
+(2.655 V at fast in casc_restart) for tens of microseconds, and each doubler
+latches one flying node at vpump. A restart with the LO running would lift
+that node by the clock's swing, to about 3.8 V by estimate (clamped near 3.3
+to 3.6 V by the p+/n-well junction), and put 1.6 to 2.1 V across the other
+node's charging NMOS and the PMOS gate oxide. When vddhv is lost while
+running, the detector stops only the clocks near 0.7 V of vddhv, so vcasc
+would stay above 1 V over the dead rail and let the mixer's transconductors
+feed it. The old circuit was not simulated in these cases. The figures are
+estimates from its running levels.
+
+Both nodes are now drained while stop is high. xdump, a 1.2/1 um sg13_hv_nmos,
+pulls vpump down until xprep holds it a threshold below vddhv, and the
+latched flying node follows it through its transfer switch. xclamp, a 10 um
+sg13_hv_nmos, grounds vcasc. Both gates are on stop, which is high whenever en
+is low or vddhv is below the detector's trip, so they are off with their gates
+at 0 V while the pump runs. The cost is the standby current that xprep passes
+from vddhv into xdump while the pump is stopped.
+
+The testbenches casc_restart (en low for 200 ns, then high in the middle of
+loip high and of loip low) and casc_ramp (vddhv from its corner value to 0 V
+in 1 us, held 1 us) start with vpump at its running level. Their worst
+voltages leave out the first 20 ns, which the flying nodes need to leave the
+forced operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16
+
+   * - casc_restart
+     - tt
+     - fast
+   * - vpump running, before the stop (V)
+     - 2.449
+     - 2.655
+   * - vpump at the restart (V)
+     - 1.012
+     - 1.211
+   * - Highest flying node at the restart, less vddhv (V)
+     - 0.104
+     - -0.028
+   * - vcasc at the restart (V)
+     - 0.044
+     - 0.001
+   * - Standby current from vddhv while stopped (uA)
+     - 25.2
+     - 37.1
+   * - Worst across the pump switches, both restarts (V)
+     -
+     - 1.235
+
+The tt figures come from a first run of the deck whose worst voltages still
+included the forced start. The pump switches there read 1.10 V running and
+at the stop.
