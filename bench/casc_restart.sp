@@ -9,7 +9,6 @@ Cascode gate bias stopped and restarted while pumped, at both LO alignments
 * vpump starts at its running level and vcasc from the operating point with it
 .ic v(xcasc.vpump)={vddhv+0.8*vdd}
 
-
 * mixer load stand-in, one switched pair of one path at eight units
 * Both sides of the pair are merged, so a group holds 16 unit cascodes (1.2 mm
 * of gate). Four groups, one per LO phase, give the mixer's 4.8 mm, and two of

@@ -446,3 +446,16 @@ forced operating point.
 The tt figures come from a first run of the deck whose worst voltages still
 included the forced start. The pump switches there read 1.10 V running and
 at the stop.
+
+With vddhv ramped down at tt, stop rises at 0.695 V of vddhv. When vddhv
+reaches 0 V, vcasc reads -0.7 mV and vpump 8 mV, and 1 us later vcasc reads
+0.2 mV with stop still at 1.18 V. The block's vddhv pin then takes 0.25 uA,
+while the bench's vddhv source delivers 179 uA into the rail, which the
+block does not carry. With vddhv held at 0 V from the start (testbench casc),
+stop stays above 1.17 V and vcasc reads -2 mV at tt.
+
+Nothing moves while the pump runs. At tt the testbench casc reads vcasc
+within 10 mV 69.3 ns after the LO starts from rest, 2.03 mW for the block and
+2.47 mV of ripple, as before. The tone bench at tt reads usb_dbm = -1.175,
+dvcasc_mv = 1.445, margin_gm_mv = 123.3, margin_casc_mv = 180.6 and
+lo_dbc = -61.7.
