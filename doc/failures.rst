@@ -444,8 +444,9 @@ forced operating point.
      - 1.235
 
 The tt figures come from a first run of the deck whose worst voltages still
-included the forced start. The pump switches there read 1.10 V running and
-at the stop.
+included the forced start (1.447 V on the charging switches at 0.34 ns). A
+debug copy of its first 70 ns read 1.10 V across them while running and at
+the stop.
 
 With vddhv ramped down at tt, stop rises at 0.695 V of vddhv. When vddhv
 reaches 0 V, vcasc reads -0.7 mV and vpump 8 mV, and 1 us later vcasc reads
