@@ -34,7 +34,7 @@ layout-png: layout
 # Runs too long for CI, recorded in doc/design_review.rst: every block's
 # shortest bench and the whole circuit at the crossed corners, the segment
 # array's own bench there, then the supply
-# and enable sequences and the cascode-gate block bench
+# and enable sequences and the cascode-gate block and loop benches
 CROSSINGS := slow_hot,fast_cold_low_hv,ss_bcs,ff_wcs
 records: extract
 	for bench in bias lo startup tone; do \
@@ -43,6 +43,7 @@ records: extract
 	signoff sim signoff/records/mixer_path.toml segments --corner $(CROSSINGS) --samples 0
 	signoff sim signoff/records/upconverter.toml sequence --corner tt,slow,fast --samples 0
 	signoff sim signoff/records/upconverter.toml casc --corner tt,slow,fast --samples 0
+	signoff sim signoff/records/upconverter.toml casc_loop --corner tt,slow,fast --samples 0
 
 lock:
 	signoff lock

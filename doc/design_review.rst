@@ -16,8 +16,10 @@ Runs named here:
   commit 0f6ef5a, every block as a schematic.
 - Bias runs: `signoff sim signoff/upconverter.toml bias --corner C --samples 0`
   and the crossings through signoff/records/upconverter.toml, schematic.
-- Block bench casc: `signoff sim signoff/upconverter.toml casc --corner C
-  --samples 0` on commit 607d9a3, schematic with a stand-in mixer load.
+- Block bench casc: `signoff sim signoff/records/upconverter.toml casc
+  --corner C --samples 0`, schematic with a stand-in mixer load, on commit
+  607d9a3 for the first pump and on commit 3800536 for the isolated-well
+  pump.
 - Gain trials: `signoff sim signoff/upconverter.toml gain --corner tt
   --samples 0`, extracted unless named schematic (`--schematic`).
 
@@ -306,6 +308,84 @@ Cases from a second reading of the plan
        extraction. CI run: pout and noise are printed from the extracted
        core at every corner. The suggested second configuration of kind
        analog for the whole circuit was not needed.
+
+Review of the isolated-well pump
+--------------------------------
+
+The pump's switches became sg13_lv devices in their own wells and the level
+stack got a feed that boosts while vcasc is low (rows 17 and 13). This
+change was designed first, because the plan's hv switches could not start
+the pump at slow, and then went to one fresh reviewer with the block as
+built, the block bench and the whole-circuit decks' start state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 24
+     - Restart with vpump still pumped: with en low nothing discharges the
+       2 pF reservoir, each switch pair latches one flying node at vpump,
+       and the first clock edge after en returns lifts it toward 3.8 V at
+       fast, which puts 1.6 to 2.1 V across the other pair's LV switches.
+     - serious
+     - While stop is high, xdump drains vpump (xprep then holds it a
+       threshold under vddhv, about 13 to 37 uA of standby current from
+       vddhv) and xclamp grounds vcasc.
+     - Records bench casc_restart (en low for 200 ns, back high in either
+       half of the LO period), commit 5ded432: the pump switches see at most
+       1.235 V at fast and 1.030 V at slow, with vpump at 1.21 and 0.82 V at
+       the restart. Open: at slow xclamp leaves vcasc at 0.90 V after
+       200 ns, the clock and control gates reach 1.44 V at fast
+       (casc_lv_edges), and the tt run's worst voltages include the deck's
+       forced start (casc_restart_corners).
+   * - 25
+     - vddhv lost while the pump runs: the detector only stops the clocks,
+       so vcasc stays above 1.0 V for tens of microseconds with vddhv at 0
+       and the off transconductors feed the dead rail, and vpump - vddhv
+       reaches about 1.4 V across xprep and the latched switches.
+     - serious
+     - The same pull-downs. stop is high whenever the detector sees vddhv
+       missing.
+     - Records bench casc_ramp (vddhv to 0 V in 1 us with the LO running),
+       tt only, commit 5ded432: stop rises at 0.695 V of vddhv, and 1 us
+       after vddhv reaches 0 vcasc reads 0.2 mV and the block's vddhv pin
+       0.25 uA. Slow and fast are not run, and the rail's -179 uA in that
+       run is not traced (casc_stop_ramp).
+   * - 26
+     - The switches' drains forward-bias by 0.40 to 0.59 V into the isolated
+       p-well while charging a node, and the lifted node can forward-bias
+       the transfer PMOS's p+ into the vpump n-well on the first edges. The
+       kit's isolbox model leaves out the bipolar action of these junctions.
+     - minor
+     - Bound both forward biases or state the injected current by hand, and
+       keep xprep out of the switches' well.
+     - Not done, listed as casc_junctions.
+   * - 27
+     - The pump takes 2.8 to 2.9 mA from vdd at fast, about 3.7 mW against
+       the plan's 1 mW, and returns 0.2 to 0.29 mA into vddhv while the
+       clocks cross.
+     - minor
+     - Bound the crowbar through each switch pair, restate the budget.
+     - Not done, listed as casc_power. The supply_power row, judged at tt,
+       holds (66.9 mW in the tone run at commit 99dbea0).
+   * - 28
+     - The stack feed is a feedback loop (xboost, vcasc, xsrep, xsd and xsm,
+       bd), and no bench shows its stability. By hand its loop gain is about
+       13 with the dominant pole at vcasc near 1.3 MHz and the second at bd
+       near 90 MHz.
+     - minor
+     - A step response of the loop at slow, tt and fast.
+     - Records bench casc_loop (bench/casc_loop.sp, schematic, with the
+       stand-in load and casc_bias as at commit 8082311): once the pump has settled, a 10 uA
+       step drawn from vcasc for 30 ns moves it 3.17 to 3.30 mV. vcasc dips
+       0.13, 0.21 and 0.40 mV past its held level at fast, tt and slow and
+       overshoots its final level by 1.2 to 1.5 % of the step after the
+       release, a well damped loop.
 
 Crossed corners
 ---------------

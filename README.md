@@ -52,6 +52,7 @@ The tone bench reads the transconductor's margins and current through shadow dev
 | segments | bench/segments.sp | mixer_path alone: each segment's DC current against its 1, 1, 2, 4 share |
 | sequence (records) | bench/sequence.sp | en toggled with the LO running, and vddhv at 0 V with vdd and the LO up |
 | casc (records) | bench/casc_bias.sp | the cascode gate block on a stand-in mixer load: vpump and vcasc settling, ripple, power, the worst voltage across each sg13_lv device, the dead-rail current |
+| casc_loop (records) | bench/casc_loop.sp | the cascode gate feed loop: vcasc under a 10 uA load step once the pump has settled, its dip past the held level and its overshoot after the release |
 
 ngspice has no periodic noise analysis, so every noise figure here is an estimate from .noise on frozen switch states. The method is in tcl/noise.tcl.
 
@@ -65,7 +66,7 @@ draws and extracts mixer_path and runs the main job, the whole circuit's tone at
 
     make ci
 
-is the test command that `.ci/run` calls after installing its apt packages. It runs the Tcl tests, draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block bench). `make layout-png` redraws doc/layout.png.
+is the test command that `.ci/run` calls after installing its apt packages. It runs the Tcl tests, draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block and loop benches). `make layout-png` redraws doc/layout.png.
 
 make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2700 of the 2743 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
 
