@@ -9,7 +9,8 @@ each finding, the fix that went into the plan and the run that covers it now.
 Runs named here:
 
 - CI run: `make ci` (`.ci/run` with an empty HOME) in a clean clone of
-  484627d. The whole-circuit benches simulate the extracted mixer_path in
+  484627d, the run that most rows quote. A second CI run in a clean clone
+  of fa4a1b9, after the pump change, gives the README's results. The whole-circuit benches simulate the extracted mixer_path in
   both paths, the other blocks as schematics with estimated wire loads
   between blocks. Mismatch figures are the worst of 20 fixed seeds at tt.
 - First full run: `signoff run signoff/upconverter.toml` in a clean clone of

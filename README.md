@@ -106,24 +106,26 @@ These are from Magic's extraction of the committed script (`make extract`), 2743
 
 ## Results
 
-The figures below come from the CI run, `make ci` in a clean clone of commit 484627d (`.ci/run` with an empty HOME, on 8 cores). The whole-circuit benches (tone, gain, noise) simulate the extracted mixer_path in both paths and every other block as a schematic. The mismatch rows are the worst of 20 fixed seeds at tt. Noise is an estimate from .noise, as the specification asks. The schematic column is the tone bench at commit 484627d and the gain bench at commit 54573a1 (the same circuit), at tt with `--schematic`, which simulates mixer_path from its schematic. The noise bench was not run on the schematic. Every whole-circuit figure starts the pump at its running level, which it does not yet reach from rest at slow (see signoff/pending). The model is not built.
+The figures below come from the CI run, `make ci` in a clean clone of commit fa4a1b9 (`.ci/run` with an empty HOME, on 8 cores). The whole-circuit benches (tone, gain, noise) simulate the extracted mixer_path in both paths and every other block as a schematic. The mismatch rows are the worst of 20 fixed seeds at tt. Noise is an estimate from .noise, as the specification asks. The schematic column is the tone bench at commit 484627d and the gain bench at commit 54573a1, at tt with `--schematic`, which simulates mixer_path from its schematic, with the pump of that time (hv switches, started through the same kind of .ic) and 10 ns of settling. The noise bench was not run on the schematic. Every whole-circuit figure starts the pump near its running level, which the start-up bench shows it reaching from rest within 162 ns at every corner. The model is not built.
 
 | Row | Limit | tt | slow | fast | schematic, tt |
 |---|---|---|---|---|---|
-| Output power, usb_dbm (extracted) | at least -6 dBm | -1.18 | -2.34 | -0.53 | -1.38 |
+| Output power, usb_dbm (extracted) | at least -6 dBm | -1.18 | -2.35 | -0.53 | -1.38 |
 | Receive-band noise, rx_dbc_hz (estimate from .noise, extracted) | at most -148 dBc/Hz | -157.4 | -158.5 | -156.6 | not run |
-| Gain step 1 to 2 units (extracted) | 6 +- 0.5 dB | 6.173 | 6.176 | 6.173 | 6.005 |
-| Gain step 2 to 4 units (extracted) | 6 +- 0.5 dB | 6.334 | 6.287 | 6.357 | 6.001 |
-| Gain step 4 to 8 units (extracted) | 6 +- 0.5 dB | 6.578 (missed) | 6.445 | 6.676 (missed) | 5.991 |
-| Gain range (extracted) | 18 +- 0.5 dB | 19.08 (missed) | 18.91 (missed) | 19.21 (missed) | 18.00 |
-| Image, worst of 20 seeds (extracted) | at most -28 dBc (stretch -35) | -33.7 |  |  | -98.1, no mismatch |
-| LO leakage, worst of 20 seeds (extracted) | at most -35 dBc | -39.2 |  |  | -88.4, no mismatch |
-| Counter-IM at LO - 3 fbb (extracted) | at most -40 dBc | -50.1 | -48.0 | -51.6 | -53.6 |
-| Supply power (extracted) | at most 80 mW at tt | 66.9 | 52.3 | 81.1 | 65.9 |
-| Bias start-up, start_ns (schematic) | at most 2000 ns | 69 | 90 | 66 |  |
+| Gain step 1 to 2 units (extracted) | 6 +- 0.5 dB | 6.174 | 6.177 | 6.175 | 6.005 |
+| Gain step 2 to 4 units (extracted) | 6 +- 0.5 dB | 6.337 | 6.286 | 6.360 | 6.001 |
+| Gain step 4 to 8 units (extracted) | 6 +- 0.5 dB | 6.578 (missed) | 6.431 | 6.682 (missed) | 5.991 |
+| Gain range (extracted) | 18 +- 0.5 dB | 19.09 (missed) | 18.89 (missed) | 19.22 (missed) | 18.00 |
+| Image, worst of 20 seeds (extracted) | at most -28 dBc (stretch -35) | -37.2 |  |  | -98.1, no mismatch |
+| LO leakage, worst of 20 seeds (extracted) | at most -35 dBc | -38.4 |  |  | -88.4, no mismatch |
+| Counter-IM at LO - 3 fbb (extracted) | at most -40 dBc | -50.3 | -48.1 | -51.6 | -53.6 |
+| Supply power (extracted) | at most 80 mW at tt | 66.9 | 52.4 | 81.1 | 65.9 |
+| Bias start-up, start_ns (schematic) | at most 2000 ns | 70 | 91 | 64 |  |
 
 The gain steps miss on the extracted path while the schematic meets them. The extraction couples each cascode's drain fingers to its source fingers by about 10 fF a unit, and the output a unit then grows with the number of units enabled, close to N (1 + 0.019 N). Eight trials on copies of the extracted netlist (doc/failures.rst, "Gain steps on the extracted path") showed that retuning the balun moves every setting alike, that holding the disabled segments' cascodes off removes a third of the error, and that removing or fully cancelling the coupling overshoots. No drawn fix is built, and both gain rows stay on the pending list.
 
-Other figures of the same run, per corner (tt, slow, fast): margin_gm_mv 116, 115, 136, margin_casc_mv 188, 138, 230, peak modulation index 0.47, 0.46, 0.45, vcasc 1.627, 1.694, 1.592 V with vpump 2.20, 2.00, 2.44 V, dvcasc_mv 0.89, 0.55, 1.45, the transconductor's worst terminal-to-terminal voltage 1.211, 1.111, 1.320 V (vdd max 1.32 V), vcm 0.621, 0.718, 0.537 V, and the noise bench's carrier -1.60, -2.63 and -1.07 dBm against the tone's -1.18, -2.34 and -0.53 dBm.
+Other figures of the same run, per corner (tt, slow, fast): margin_gm_mv 123, 135, 135, margin_casc_mv 181, 117, 232, peak modulation index 0.47, 0.46, 0.45, vcasc 1.637, 1.719, 1.590 V with vpump 2.44, 2.23, 2.65 V, dvcasc_mv 1.45, 2.46 (over the 2 mV that the design keeps, listed), 0.91, the transconductor's worst terminal-to-terminal voltage 1.212, 1.111, 1.320 V (vdd max 1.32 V), vcm 0.621, 0.718, 0.537 V, pump_ns (vcasc within 10 mV after the LO starts from rest, schematic) 75.5, 161.6, 45.9 ns, and the noise bench's carrier -1.59, -2.62 and -1.07 dBm against the tone's -1.18, -2.35 and -0.53 dBm.
 
-A tone run at tt took 244 s of CPU on the extracted path and 272 s on the schematic (`signoff sim` at commit 484627d under `/usr/bin/time`, with and without `--schematic`). The gain bench runs its four settings as four ngspice processes at once.
+A tone run at tt took 378 s of CPU on the extracted path at commit 99dbea0 with 20 ns of settling (`signoff sim`, user time), against 244 s with 10 ns at commit 484627d, where the schematic took 272 s. The gain bench runs its four settings as four ngspice processes at once. The start-up bench took about 15 minutes of CPU at a crossed corner.
+
+The whole CI run took 65.7 minutes on 8 cores and 371 minutes of CPU. It ended with SIGNOFF PASS for signoff/mixer_path.toml and SIGNOFF OPEN for signoff/upconverter.toml, whose spec check left open exactly step_4_8, gain_range and model_agreement, all on the pending list, while its planted faults and lock passed. The 30 minutes that the specification aims at are not met (ci_time in signoff/pending).
