@@ -6,14 +6,8 @@ Cascode gate feed loop, step response with the pump running
 .param flo=2e9 tlo={1/flo} t_start=5n t_step=205n t_release=235n t_end=365n step=10u
 .csparam t_step={t_step} t_release={t_release} t_end={t_end}
 
-* mixer load stand-in, as in the block bench
-.subckt mixer_group vdd vddhv gnd vcasc bias drive
-xcascode vddhv vcasc drain gnd sg13_hv_nmos w=1200u l=0.45u ng=96
-xgm drain bias deg gnd sg13_lv_nmos w=1024u l=0.3u ng=128
-xdeg deg sw gnd rppd w=64u l=1.9u
-xswn sw drive gnd gnd sg13_lv_nmos w=256u l=0.13u ng=32
-xswp sw drive vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
-.ends mixer_group
+* mixer load stand-in
+.include bench/casc_load.sp
 
 * supplies through 1 ohm
 vlv lvsource 0 {vdd}

@@ -367,7 +367,7 @@ set sweep [write_deck lo_sweep "Up-converter LO chain stages, trip point sweep" 
 # Carrier: short transient at full scale with the outputs at AC ground
 
 set body [copy_lines tr -lo run -baseband tone]
-# The pump takes up to 150 ns to lift its rail from rest, so the carrier
+# The pump takes up to about 160 ns to lift its rail from rest, so the carrier
 # starts it near its running level, as the tone bench does.
 lappend body ".ic v(xtr.xcasc.vpump)={vddhv+0.8*vdd}"
 set record [expr {1.0 / $fbb}]

@@ -7,9 +7,9 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 
 * cascode gate pump
 * vpump starts at its running level, because vcasc would take about 150 ns at
-* slow to settle from rest. From the pumped state vcasc still moves about
-* 10 mV to its running level with a time constant near 7 ns, so the record
-* starts after 20 ns of settling.
+* slow to settle from rest. From the pumped state vcasc still moves 5 to
+* 10 mV to its running level, with a time constant near 7 ns at tt and near
+* 20 ns at slow, so the record starts after 20 ns of settling.
 .ic v(xdut.xcasc.vpump)={vddhv+0.8*vdd}
 .csparam tlo={tlo}
 

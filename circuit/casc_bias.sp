@@ -78,8 +78,8 @@ xprep vddhv vddhv vpump vddhv sg13_lv_nmos w=2u l=0.13u             ; in the iso
 * vpump, and a lost vddhv would leave vcasc high over the dead rail. While stop
 * is high xdump drains vpump down to where xprep holds it, at the cost of a
 * standby current of about 25 uA from vddhv, and xclamp grounds vcasc.
-xdump vpump stop gnd gnd sg13_hv_nmos w=1.2u l=1u               ; about 25 uA at tt, 2.6 pF down by 1.3 V in about 100 ns at fast
-xclamp vcasc stop gnd gnd sg13_hv_nmos w=10u l=0.45u            ; about 0.5 mA, 45 pF down in about 150 ns
+xdump vpump stop gnd gnd sg13_hv_nmos w=1.2u l=1u               ; 13, 25 and 37 uA standby at slow, tt and fast, vpump at 1.21 V 200 ns after a stop at fast
+xclamp vcasc stop gnd gnd sg13_hv_nmos w=10u l=0.45u            ; vcasc under 50 mV 200 ns after a stop at tt and fast, too weak at slow (0.90 V)
 
 * bias current
 xref ibias ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4             ; takes the bias_core current, about 100 uA

@@ -367,9 +367,9 @@ built, the block bench and the whole-circuit decks' start state.
        keep xprep out of the switches' well.
      - Not done, listed as casc_junctions.
    * - 27
-     - The pump takes 2.8 to 2.9 mA from vdd at fast, about 3.7 mW against
-       the plan's 1 mW, and returns 0.2 to 0.29 mA into vddhv while the
-       clocks cross.
+     - The block takes 2.03 mW at tt and 2.86 mW at fast in block bench
+       casc against the plan's 1 mW, and a debug copy of that bench at fast
+       read 0.2 to 0.29 mA returned into vddhv while the clocks cross.
      - minor
      - Bound the crowbar through each switch pair, restate the budget.
      - Not done, listed as casc_power. The supply_power row, judged at tt,

@@ -10,7 +10,7 @@ Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set o
 
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, and the baseband filter's common-mode loop holds its outputs there. The replica's current must follow the transconductor's signal current, v / (R + 1/gm) with R of rppd, or the modulation index moves with the corner and counter-IM with its square. A beta multiplier's 1/(mu R^2) does not: it gave a DC index of 0.53 at tt and 0.70 at slow. bias_core therefore feeds the replica from a near-threshold Vgs over rppd (two stacked diodes in moderate inversion and a follower), which falls with temperature and rises at the slow process as R + 1/gm does. The beta multiplier only feeds that stack and starts the core. Bench bias reads a DC index of 0.40 to 0.45 over every corner and crossing, at 6.85 mA a transconductor position at tt.
 
-The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. Two cross-coupled doublers, clocked from all four LO pins through equal buffers, lift vddhv to a rail vpump. Their switches are sg13_lv devices: the charging NMOS sit in an isolated p-well on vddhv, so they carry no body effect, and the transfer PMOS sit in an n-well on vpump, so every terminal of a switch stays within the clock's lift of about 0.85 vdd of the others. A level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm, and a feed that compares a copy of the stack current with its reference gives up to 40 times the stack current while vcasc is low, so vcasc settles within 160 ns of the LO start from rest. The pump runs only while en is high and vddhv is present, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail. Without the LO, vpump and vcasc fall and the mixer is off anyway.
+The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. Two cross-coupled doublers, clocked from all four LO pins through equal buffers, lift vddhv to a rail vpump. Their switches are sg13_lv devices: the charging NMOS sit in an isolated p-well on vddhv, so they carry no body effect, and the transfer PMOS sit in an n-well on vpump, so every terminal of a switch stays within the clock's lift of about 0.85 vdd of the others. A level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm, and a feed that compares a copy of the stack current with its reference gives up to 40 times the stack current while vcasc is low, so vcasc settles within 162 ns of the LO start from rest (start-up bench, schematic). The pump runs only while en is high and vddhv is present, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail. Without the LO, vpump and vcasc fall and the mixer is off anyway.
 
 | Block | File | Contents |
 |---|---|---|
