@@ -62,3 +62,27 @@ sim: extract
 
 clean:
 	rm -rf build
+
+# Real-number model and its records
+PARAMS ?= tests/cases/model_typical.params
+
+# optional file of usb_dbm and cim3_dbc from the gain bench's tone at tt
+TRANSISTOR ?=
+MODEL_BENCH := build/model/upconverter_tb
+MODEL_SOURCES := model/upconverter.sv model/upconverter_tb.sv
+
+.PHONY: model linearity spectrum
+
+model: $(MODEL_BENCH)
+
+$(MODEL_BENCH): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary -j 2 -CFLAGS -O2 --top-module upconverter_tb --Mdir build/model/obj -o ../upconverter_tb $(MODEL_SOURCES)
+
+test: model
+
+linearity: model
+	tclsh model/linearity.tcl $(MODEL_BENCH) $(PARAMS) build/linearity $(TRANSISTOR)
+
+spectrum: model
+	tclsh model/spectrum.tcl $(MODEL_BENCH) $(PARAMS) build/spectrum
