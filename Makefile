@@ -37,7 +37,7 @@ layout-png: layout
 # and enable sequences and the cascode-gate block and loop benches
 CROSSINGS := slow_hot,fast_cold_low_hv,ss_bcs,ff_wcs
 records: extract
-	for bench in bias lo startup tone; do \
+	for bench in bias lo startup pump tone; do \
 	  signoff sim signoff/records/upconverter.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
 	signoff sim signoff/records/mixer_path.toml segments --corner $(CROSSINGS) --samples 0

@@ -5,9 +5,9 @@ Bias start-up from supply ramps and from en
 
 
 * case timing, set per run by alterparam
-* The LO starts through its sources' delay 300 ns before the end of each case,
-* because a millisecond of 2 GHz LO would take days to simulate.
-.param t_vdd=10n t_hv=20n t_ramp=10n t_off=1 t_on=2 t_edge=1n t_lo=1 tlo=0.5n
+* The LO stays stopped, because its start is the pump bench's and the
+* pump draws nothing from the bias core's start-up.
+.param t_vdd=10n t_hv=20n t_ramp=10n t_off=1 t_on=2 t_edge=1n
 
 * supplies and enable
 vvdd vdd_source 0 pwl(0 0 {t_vdd} 0 {t_vdd+t_ramp} {vdd})
@@ -17,15 +17,11 @@ rvddhv vddhv_source vddhv 1
 ven en_source 0 pwl(0 0 {t_vdd} 0 {t_vdd+t_ramp} {vdd} {t_off} {vdd} {t_off+t_edge} 0 {t_on} 0 {t_on+t_edge} {vdd})
 ren en_source en 1k
 
-* quadrature LO through 100 ohm
-vloip nloip 0 pulse(0 {vdd} {t_lo} 25p 25p {tlo/2-25p} {tlo})
-vloin nloin 0 pulse(0 {vdd} {t_lo+tlo/2} 25p 25p {tlo/2-25p} {tlo})
-vloqp nloqp 0 pulse(0 {vdd} {t_lo+tlo/4} 25p 25p {tlo/2-25p} {tlo})
-vloqn nloqn 0 pulse(0 {vdd} {t_lo+3*tlo/4} 25p 25p {tlo/2-25p} {tlo})
-rloip nloip loip 100
-rloin nloin loin 100
-rloqp nloqp loqp 100
-rloqn nloqn loqn 100
+* LO stopped, every pin low through 100 ohm
+rloip loip 0 100
+rloin loin 0 100
+rloqp loqp 0 100
+rloqn loqn 0 100
 
 * bias blocks as on the chip
 xbias vdd vddhv 0 en ivcm icasc bias_core
@@ -41,7 +37,6 @@ xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400
 set num_threads=1
 save vcasc vcm vivcm#branch vicasc#branch
 set worst = 0
-set worst_pump = 0
 
 foreach case 1 2 3 4 5
   if $case = 1
@@ -49,40 +44,32 @@ foreach case 1 2 3 4 5
     alterparam t_vdd = 10n
     alterparam t_hv = 20n
     alterparam t_ramp = 10n
-    alterparam t_lo = 19.73u
     set event = 30e-9
-    set lo_start = 19.73e-6
-    set run = ( 0.1n 20.03u 0 5n )
+    set run = ( 0.1n 19.73u 0 5n )
   end
   if $case = 2
     set name = fast_vddhv_first
     alterparam t_vdd = 20n
     alterparam t_hv = 10n
     alterparam t_ramp = 10n
-    alterparam t_lo = 19.73u
     set event = 30e-9
-    set lo_start = 19.73e-6
-    set run = ( 0.1n 20.03u 0 5n )
+    set run = ( 0.1n 19.73u 0 5n )
   end
   if $case = 3
     set name = slow_vdd_first
     alterparam t_vdd = 10n
     alterparam t_hv = 1.00001m
     alterparam t_ramp = 1m
-    alterparam t_lo = 2.02971m
     set event = 2.00001e-3
-    set lo_start = 2.02971e-3
-    set run = ( 10n 2.03001m 0 200n )
+    set run = ( 10n 2.02971m 0 200n )
   end
   if $case = 4
     set name = slow_vddhv_first
     alterparam t_vdd = 1.00001m
     alterparam t_hv = 10n
     alterparam t_ramp = 1m
-    alterparam t_lo = 2.02971m
     set event = 2.00001e-3
-    set lo_start = 2.02971e-3
-    set run = ( 10n 2.03001m 0 200n )
+    set run = ( 10n 2.02971m 0 200n )
   end
   if $case = 5
     set name = en_toggle
@@ -91,28 +78,24 @@ foreach case 1 2 3 4 5
     alterparam t_ramp = 10n
     alterparam t_off = 5u
     alterparam t_on = 10u
-    alterparam t_lo = 29.701u
     set event = 10.001e-6
-    set lo_start = 29.701e-6
-    set run = ( 0.1n 30.001u 0 5n )
+    set run = ( 0.1n 29.701u 0 5n )
   end
   reset
   tran $run
 
   * bias: first sample after which ivcm and icasc stay within 2 % of their
-  * values just before the LO starts
+  * values at the end of the case
   let iv = vivcm#branch
   let ic = vicasc#branch
-  let vc = v(vcasc)
   let last = length(time) - 1
   let index = vector(length(time))
-  let before_lo = time lt $lo_start
-  let k_lo = vecmax(index * before_lo)
-  let iv_end = iv[k_lo]
-  let ic_end = ic[k_lo]
+  let k_end = last
+  let iv_end = iv[k_end]
+  let ic_end = ic[k_end]
   let outside = (abs(iv - iv_end) gt 0.02 * abs(iv_end)) + (abs(ic - ic_end) gt 0.02 * abs(ic_end))
-  let k = vecmax(index * (outside gt 0) * before_lo)
-  let k = k + (k lt k_lo)
+  let k = vecmax(index * (outside gt 0))
+  let k = k + (k lt k_end)
   let settle = time[k] - $event
   let settle_ns = 1e9 * settle * (settle gt 0) + 0
 
@@ -130,7 +113,7 @@ foreach case 1 2 3 4 5
   if good
     echo "start_{$name}_ns = $&settle_ns"
   else
-    let settle_ns = 1e9 * (time[k_lo] - $event)
+    let settle_ns = 1e9 * (time[k_end] - $event)
     echo "start_{$name}_ns = $&settle_ns"
     echo "start_{$name}_dead = 1"
   end
@@ -138,31 +121,16 @@ foreach case 1 2 3 4 5
   let worst = worst + (settle_ns gt worst) * (settle_ns - worst)
   set worst = "$&worst"
 
-  * pump: first sample after the LO starts from which vcasc stays within
-  * 10 mV of its final value
-  let vc_end = vc[last]
-  let after_lo = time ge $lo_start
-  let away = (abs(vc - vc_end) gt 0.01) * after_lo
-  let k = vecmax(index * away)
-  let pump = time[k] - $lo_start
-  let pump_ns = 1e9 * pump * (pump gt 0) + 0
-  let vcasc_unpumped = vc[k_lo]
-  echo "pump_{$name}_ns = $&pump_ns"
-  echo "vcasc_{$name} = $&vc_end"
-  let worst_pump = $worst_pump
-  let worst_pump = worst_pump + (pump_ns gt worst_pump) * (pump_ns - worst_pump)
-  set worst_pump = "$&worst_pump"
-
   * final values after the first case
   if $case = 1
     let ivcm_ua = 1e6 * iv_end
     let icasc_ua = 1e6 * ic_end
-    let vcm = v(vcm)[k_lo]
-    print ivcm_ua icasc_ua vcm vcasc_unpumped vc_end
+    let vcm = v(vcm)[k_end]
+    let vcasc_unpumped = v(vcasc)[k_end]
+    print ivcm_ua icasc_ua vcm vcasc_unpumped
   end
 end
 
 echo "start_ns = $worst"
-echo "pump_ns = $worst_pump"
 .endc
 .end

@@ -156,6 +156,88 @@ proc tone::dft {samples step freq {count {}}} {
     return [list [expr {$re * $scale}] [expr {$im * $scale}]]
 }
 
+# Peak amplitude phasors {re im} of lines at known frequencies, by least
+# squares over a record that need not hold whole periods of them, with a DC
+# term. Lines closer than about a third of the record's bin spacing make the
+# fit singular.
+proc tone::fit_lines {samples step freqs} {
+    variable pi
+    set count [llength $samples]
+    set size [expr {2 * [llength $freqs] + 1}]
+    if {$count < 2 * $size} {
+        error "line fit of [llength $freqs] lines over $count samples"
+    }
+    for {set j 0} {$j < $size} {incr j} {
+        set rhs($j) 0.0
+        for {set k 0} {$k < $size} {incr k} {
+            set normal($j,$k) 0.0
+        }
+    }
+    set omegas {}
+    foreach freq $freqs {
+        lappend omegas [expr {2.0 * $pi * $freq * $step}]
+    }
+    set n 0
+    foreach x $samples {
+        set basis [list 1.0]
+        foreach omega $omegas {
+            set phase [expr {$omega * $n}]
+            lappend basis [expr {cos($phase)}] [expr {-sin($phase)}]
+        }
+        for {set j 0} {$j < $size} {incr j} {
+            set bj [lindex $basis $j]
+            set rhs($j) [expr {$rhs($j) + $bj * $x}]
+            for {set k $j} {$k < $size} {incr k} {
+                set normal($j,$k) [expr {$normal($j,$k) + $bj * [lindex $basis $k]}]
+            }
+        }
+        incr n
+    }
+    for {set j 0} {$j < $size} {incr j} {
+        for {set k 0} {$k < $j} {incr k} {
+            set normal($j,$k) $normal($k,$j)
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            if {abs($normal($row,$col)) > abs($normal($pivot,$col))} {
+                set pivot $row
+            }
+        }
+        if {abs($normal($pivot,$col)) < 1e-9 * $count} {
+            error "line fit is singular: lines too close for the record"
+        }
+        if {$pivot != $col} {
+            for {set k 0} {$k < $size} {incr k} {
+                lassign [list $normal($col,$k) $normal($pivot,$k)] normal($pivot,$k) normal($col,$k)
+            }
+            lassign [list $rhs($col) $rhs($pivot)] rhs($pivot) rhs($col)
+        }
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            set factor [expr {$normal($row,$col) / $normal($col,$col)}]
+            for {set k $col} {$k < $size} {incr k} {
+                set normal($row,$k) [expr {$normal($row,$k) - $factor * $normal($col,$k)}]
+            }
+            set rhs($row) [expr {$rhs($row) - $factor * $rhs($col)}]
+        }
+    }
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum $rhs($row)
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - $normal($row,$k) * $solution($k)}]
+        }
+        set solution($row) [expr {$sum / $normal($row,$row)}]
+    }
+    set phasors {}
+    for {set line 0} {$line < [llength $freqs]} {incr line} {
+        lappend phasors [list $solution([expr {2 * $line + 1}]) $solution([expr {2 * $line + 2}])]
+    }
+    return $phasors
+}
+
 proc tone::amplitude {samples step freq {count {}}} {
     lassign [dft $samples $step $freq $count] re im
     return [expr {hypot($re, $im)}]

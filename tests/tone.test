@@ -147,6 +147,29 @@ test dft-3 {a frequency off the bins fails} -body {
     tone::amplitude [lrepeat 100 1.0] 1e-12 7.5e10
 } -returnCodes error -match glob -result {*not on a bin*}
 
+test fit-lines-1 {lines half a bin apart over half a period are found again} -body {
+    # 16 ns of a record whose lines are 31.25 MHz apart, with a DC offset
+    set x {}
+    set step 10e-12
+    for {set n 0} {$n < 1600} {incr n} {
+        set t [expr {$n * $step}]
+        lappend x [expr {0.02 + 0.3 * cos(2 * $pi * 2.03125e9 * $t + 0.4) \
+            + 0.01 * cos(2 * $pi * 2.0e9 * $t - 1.0) + 0.003 * cos(2 * $pi * 1.96875e9 * $t)}]
+    }
+    set result {}
+    foreach phasor [tone::fit_lines $x $step {2.03125e9 2.0e9 1.96875e9 1.90625e9}] {
+        lassign $phasor re im
+        lappend result [format %.6f [expr {hypot($re, $im)}]]
+    }
+    set result
+} -result {0.300000 0.010000 0.003000 0.000000}
+
+test fit-lines-2 {a line given twice makes the fit singular} -body {
+    set x {}
+    for {set n 0} {$n < 100} {incr n} {lappend x [expr {cos(0.1 * $n)}]}
+    tone::fit_lines $x 1e-12 {1e9 1e9}
+} -returnCodes error -result {line fit is singular: lines too close for the record}
+
 test dft-4 {dBm of 1 V peak in 50 ohm} -body {
     format %.4f [tone::dbm 1.0]
 } -result 10.0000
