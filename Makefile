@@ -62,3 +62,12 @@ sim: extract
 
 clean:
 	rm -rf build
+
+# Datasheet plots into doc/ from a whole sign-off run and the model's linearity record
+RUN ?= build/signoff/upconverter
+LINEARITY ?= build/linearity
+
+.PHONY: plots
+
+plots:
+	tclsh tcl/plots.tcl $(RUN) doc -linearity $(LINEARITY)
