@@ -63,11 +63,11 @@ sim: extract
 clean:
 	rm -rf build
 
-# Real-number model and its records
-PARAMS ?= tests/cases/model_typical.params
-
-# optional file of usb_dbm and cim3_dbc from the gain bench's tone at tt
-TRANSISTOR ?=
+# Real-number model and its records, with the parameters that the gain bench
+# wrote at tt in a whole sign-off run and the tone bench's point beside them
+RUN ?= build/signoff/upconverter
+PARAMS ?= $(RUN)/spec/gain/tt/model.params
+TRANSISTOR ?= $(RUN)/spec/tone/tt/post.log
 MODEL_BENCH := build/model/upconverter_tb
 MODEL_SOURCES := model/upconverter.sv model/upconverter_tb.sv
 
@@ -86,3 +86,11 @@ linearity: model
 
 spectrum: model
 	tclsh model/spectrum.tcl $(MODEL_BENCH) $(PARAMS) build/spectrum
+
+# Datasheet plots into doc/ from a whole sign-off run and the model's linearity record
+LINEARITY ?= build/linearity
+
+.PHONY: plots
+
+plots:
+	tclsh tcl/plots.tcl $(RUN) doc -linearity $(LINEARITY)
