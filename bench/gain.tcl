@@ -222,23 +222,22 @@ set noise_states {s1 {1 0} s2 {1 1} s3 {0 1} s4 {0 0}}
 set kmax 7
 set fold_step 80e6
 set fold_top [expr {$fout + $kmax * $flo}]
-proc floor_deck {held} {
-    global design noise_states fold_step fold_top
+
+# Each state is a deck of its own, because every .noise point solves
+# the whole deck.
+proc floor_deck {copy levels held} {
+    global design fold_step fold_top
     set points [expr {round($fold_top / $fold_step)}]
-    set body {}
-    set control {}
-    foreach {copy levels} $noise_states {
-        lappend body {*}[params::copy_lines $design $copy -lo $levels -ac {1 1 1 1} -held $held]
-        set sources {}
-        foreach pin {ip in qp qn} {
-            lappend sources onoise_r${pin}_$copy
-        }
-        lappend control "destroy all" \
-            "noise v(nout_$copy) vip_$copy lin $points $fold_step $fold_top 1" \
-            "setplot noise1" "set wr_singlescale" "set wr_vecnames" \
-            "wrdata floor_$copy.dat onoise_spectrum $sources"
+    set body [params::copy_lines $design $copy -lo $levels -ac {1 1 1 1} -held $held]
+    set sources {}
+    foreach pin {ip in qp qn} {
+        lappend sources onoise_r${pin}_$copy
     }
-    return [block_deck "Up-converter frozen LO states, output noise" $body $control]
+    set control [list \
+        "noise v(nout_$copy) vip_$copy lin $points $fold_step $fold_top 1" \
+        "setplot noise1" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata floor_$copy.dat onoise_spectrum $sources"]
+    return [block_deck "Up-converter frozen LO state $copy, output noise" $body $control]
 }
 
 # Load power of the wanted line over half a baseband period. The strong
@@ -311,8 +310,10 @@ if {[catch {
     set running [dict create \
         transconductance [launch transconductance [transconductance_deck $held]] \
         curve [launch curve [curve_deck $held]] \
-        network [launch network [network_deck $held]] \
-        floor [launch floor [floor_deck $held]]]
+        network [launch network [network_deck $held]]]
+    foreach {copy levels} $noise_states {
+        dict set running floor_$copy [launch floor_$copy [floor_deck $copy $levels $held]]
+    }
     set block_logs {}
     dict for {name channel} $running {
         dict set block_logs $name [finish $name $channel]

@@ -288,15 +288,17 @@ if {$points > 1000} {
     fail "fold frequencies need $points noise points"
 }
 
-set body {}
-set control {}
+# Each state and the output network are decks of their own, because every
+# .noise point solves the whole deck.
+set frozen_bodies [dict create]
+set frozen_controls [dict create]
 foreach {copy levels} $states {
-    lappend body {*}[copy_lines $copy -lo $levels]
+    dict set frozen_bodies $copy [copy_lines $copy -lo $levels]
     set sources {}
     foreach pin {ip in qp qn} {
         lappend sources onoise_r${pin}_$copy
     }
-    lappend control "destroy all" \
+    dict set frozen_controls $copy [list \
         "noise v(nout_$copy) vip_$copy lin $points $step $top 1" \
         "setplot noise1" \
         "set wr_singlescale" "set wr_vecnames" \
@@ -305,11 +307,11 @@ foreach {copy levels} $states {
         "noise v(nout_$copy) vip_$copy lin 1 $fout $fout 1" \
         "setplot noise1" \
         "set filetype=ascii" \
-        "write [file join $dir white_$copy.raw]"
+        "write [file join $dir white_$copy.raw]"]
 }
 # output network with the IP attached in the first state
-lappend body {*}[copy_lines zb -lo {1 0} -output balun]
-lappend control "destroy all" \
+dict set frozen_bodies zb [copy_lines zb -lo {1 0} -output balun]
+dict set frozen_controls zb [list \
     "ac lin 1 $fusb $fusb" "let zt_usb = mag(v(rf_zb))" "print zt_usb" \
     "destroy all" \
     "ac lin 1 $fout $fout" "let zt_rx = mag(v(rf_zb))" "print zt_rx" \
@@ -318,9 +320,7 @@ lappend control "destroy all" \
     "setplot noise1" \
     "let load_psd = onoise_rload_zb^2" "print load_psd" \
     "op" \
-    "let vcm_op = v(vcm_s1)" "print vcm_op"
-set frozen_body $body
-set frozen_control $control
+    "let vcm_op = v(vcm_zb)" "print vcm_op"]
 
 # LO chains: trip points from a DC sweep, then .noise at each stage output
 
@@ -411,12 +411,12 @@ if {[catch {
     # The pump cannot run in a frozen state, so its rail is held at the mean
     # that the carrier transient measured. Every other device stays in.
     set held_values [noise::parse_values $carrier_log $held_names carrier.log]
-    foreach {copy levels} [concat $states {zb {1 0}}] {
+    dict for {copy body} $frozen_bodies {
         foreach net [dict get $design held] name $held_names {
-            lappend frozen_body "vheld_${name}_$copy x$copy.$net 0 dc [dict get $held_values $name]"
+            lappend body "vheld_${name}_$copy x$copy.$net 0 dc [dict get $held_values $name]"
         }
+        run_deck [write_deck frozen_$copy "Up-converter frozen LO state $copy" $body [dict get $frozen_controls $copy]]
     }
-    run_deck [write_deck frozen "Up-converter frozen LO states, noise and output network" $frozen_body $frozen_control]
     run_deck $sweep
 } message]} {
     fail $message
@@ -518,8 +518,8 @@ if {[catch {
     set carrier_a [tone::amplitude $iout [dict get $record step] $fusb [dict get $record count]]
 
     # output network
-    set frozen_log [read_text [file join $dir frozen.log]]
-    set network [noise::parse_values $frozen_log {zt_usb zt_rx load_psd vcm_op} frozen.log]
+    set frozen_log [read_text [file join $dir frozen_zb.log]]
+    set network [noise::parse_values $frozen_log {zt_usb zt_rx load_psd vcm_op} frozen_zb.log]
     set zt_usb [dict get $network zt_usb]
     set zt_rx [dict get $network zt_rx]
 

@@ -61,12 +61,16 @@ if {[catch {
         lappend lines "Transistor point: not given"
     }
 
+    set channel [open [file join $directory figures.txt] w]
+    puts $channel [format "model_p1db_input_dbfs = %.4f\nmodel_p1db_output_dbm = %.4f" $input_dbfs $output_dbm]
+    close $channel
+
     set table [file join $directory linearity.txt]
     set channel [open $table w]
     puts $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
-    puts "written: $table, $sweep"
+    puts "written: $table, $sweep, [file join $directory figures.txt]"
 } message]} {
     puts stderr "linearity: $message"
     exit 1
