@@ -41,7 +41,7 @@ A parameter file holds `name = number` lines, with `#` comments and blank lines.
 | load_ohm | ohm | load resistance |
 | flo_hz | Hz | LO frequency |
 
-The differential output current is the current through the floating primary, (i_outp - i_outn) / 2. tests/cases/model_typical.params holds the budget's figures at the typical corner: 2.5 mA peak per transconductor at 0.2 V gives 12.5 mS at 8 units, the load is 86 ohm at every setting, and the I/Q errors are the budget's 2 % and 2 degrees. These are not yet taken from block simulations, so the model's agreement with the transistors is not shown.
+The differential output current is the current through the floating primary, (i_outp - i_outn) / 2. The gain bench (bench/gain.tcl) writes a parameter file at every corner from block simulations of the same netlists and runs the model beside the transistors; its model.params lies in the bench's run folder. tests/cases/model_typical.params holds the budget's figures at the typical corner instead (2.5 mA peak per transconductor at 0.2 V, 12.5 mS at 8 units, 86 ohm at every setting, the budget's 2 % and 2 degrees of I/Q error), for the known-answer tests.
 
 ## Testbench
 
@@ -60,7 +60,7 @@ The spectrum run drives 8 units with QPSK at 1.2288 Mcps, 16 samples a chip, sha
 
 ## Records
 
-`make linearity PARAMS=FILE` runs the sweep and writes build/linearity/linearity.txt and sweep.dat. `TRANSISTOR=FILE` adds a transistor point from a file of `usb_dbm = ` and `cim3_dbc = ` lines (the tone of the gain bench at tt) and prints the model's difference from it. `make spectrum PARAMS=FILE` writes build/spectrum/acpr.txt and psd.dat. PARAMS defaults to tests/cases/model_typical.params.
+`make linearity` runs the sweep and writes build/linearity/linearity.txt, sweep.dat and figures.txt, and `make spectrum` writes build/spectrum/acpr.txt and psd.dat. Both take the parameters that the gain bench wrote at tt in a whole sign-off run (PARAMS, by default build/signoff/upconverter/spec/gain/tt/model.params), and linearity prints the tone bench's point at tt beside the model's (TRANSISTOR, by default that run's tone post.log).
 
 With the typical file the model gives the figures below. They are model results, from the budget's parameters.
 
