@@ -1,8 +1,8 @@
-# Deliberate test bug: segment 2 of the drawn segment array is given one
-# unit's devices instead of two, as if its cell had been placed from the
-# unit segment's. The script halves every device of segment 2 in the built,
-# merged extraction that the benches simulate, so the setting of four
-# active units holds three.
+# Deliberate test bug, the build half of segment2_one_unit (see its patch):
+# segment 2 of the drawn segment array gets one unit's devices instead of
+# two, as a layout drawn to the patched schematic would. The script halves
+# every device of segment 2 in the built, merged extraction that the benches
+# simulate.
 
 set path build/extracted/mixer_path_merged.spice
 set channel [open $path]
