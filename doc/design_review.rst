@@ -23,6 +23,9 @@ Runs named here:
   pump.
 - Gain trials: `signoff sim signoff/upconverter.toml gain --corner tt
   --samples 0`, extracted unless named schematic (`--schematic`).
+- Release run: `signoff run signoff/upconverter.toml --release` at commit
+  706b727, extracted core; its gain bench runs the model beside the
+  transistors at tt, slow and fast.
 
 First review of the plan
 ------------------------
@@ -388,6 +391,60 @@ built, the block bench and the whole-circuit decks' start state.
        overshoots its final level by 1.2 to 1.5 % of the step after the
        release, a well damped loop.
 
+Model and planted faults
+------------------------
+
+The real-number model takes its parameters from block runs of the same
+netlists inside the gain bench, so a fault in the circuit reaches the model
+through those runs and not through the transistors' tone. The faults check
+of CI plants each fault in a copy and reruns what catches it at tt, slow and
+fast. segment2_one_unit is caught by a goal on the model bench, which runs
+the gain bench's block runs and the model without the whole-circuit tones,
+so that its rerun costs about a third of the gain bench's; the others by rows of the
+specification. The table gives what each read with and without the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - Fault
+     - Slip
+     - Caught by, with the fault
+     - Without the fault
+   * - segment2_enable_g1
+     - segment 2's enable gate takes g1 in place of g2
+     - step_2_4 reads 0 dB at tt, slow and fast, and so does the model's
+       step from 2 to 4 units (faults check with `--only faults` at commit
+       fbee724)
+     - step_2_4 6.337, 6.286, 6.360 dB; model 6.354, 6.308, 6.371 dB
+       (release run)
+   * - segment2_one_unit
+     - segment 2 entered at one unit (k = 1) in the schematic, with its
+       extraction to match (a build script halves segment 2 in the merged
+       extraction)
+     - the goal on the model bench's model_step_2_4_db (5.5 to 6.5 dB),
+       which reads 3.799 dB at tt; the gain bench on the same copy reads
+       step_2_4 3.787 dB and model_error_db 0.068 (tt, a copy with the patch
+       and the build applied, commit 089941f)
+     - step_2_4 6.337 dB, model_step_2_4_db 6.354 dB at tt (release run)
+   * - startup_injector_on_p
+     - the start-up injector drives the PMOS mirror gate
+     - start_ns reads 19700 ns at tt and 29700 ns at slow and fast, the
+       whole case, because the core never starts (faults check at commit
+       fbee724)
+     - start_ns 69.7 ns at tt (release run)
+   * - layout_slot_segment (signoff/mixer_path.toml)
+     - the row's last slot given to segment 2 in place of segment 4
+     - LVS reports segment 2 at 160 um of transconductor width against 128
+     - LVS match
+
+Without a fault, the model's output power agrees with the transistors within
+0.091, 0.107 and 0.066 dB at tt, slow and fast (model_error_db, the worst of
+the four settings, release run). The model also follows the gain steps' error on the
+extracted path: it reads a range of 19.18, 19.00 and 19.28 dB against 19.09,
+18.89 and 19.22 dB on the transistors (release run), because its output network comes from
+runs with the LO switching into the balun at each setting.
+
 Crossed corners
 ---------------
 
@@ -396,8 +453,10 @@ the crossings that the specification's ranges allow, through
 signoff/records/upconverter.toml and signoff/records/mixer_path.toml
 (`make records`): on the schematic for bias, lo and startup, on the extracted
 path for segments and tone. The tone bench starts the pump near its running
-level and the LO pins in their running state. The startup bench starts the
-pump from rest.
+level and the LO pins in their running state. The startup bench of that
+time started the pump from rest in the last 300 ns of each case; the pump's
+start from rest is now the pump bench's, and the startup bench stops where
+the LO used to start.
 
 .. list-table::
    :header-rows: 1

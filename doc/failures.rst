@@ -467,10 +467,10 @@ The first cut of the model took the output network's transimpedance from an
 AC run of the balun with the IP attached in a frozen LO state, as the noise
 bench does. At tt it read -1.59 dBm at 8 units against -1.18 dBm on the
 transistors, and -20.22 against -20.26 dBm at 1 unit, so its range was
-18.63 dB against 19.09. The frozen network already grows 0.58 dB from 1 to 8
-units, because an enabled cascode loads the output with its drain-source
-capacitance to a low-impedance source, but the switching adds as much again,
-and it grows with the swing. The gain bench now also runs the mixer into the
+18.63 dB against 19.09 (the gain bench's block decks run by hand at tt,
+extracted core, against the gain bench). The frozen network already grows 0.58 dB from 1 to 8
+units, because enabled and disabled segments load the output differently,
+but the switching adds as much again, and it grows with the swing. The gain bench now also runs the mixer into the
 balun with the LO running and DC on the I pins at each setting, and scales
 the frozen transimpedance at fLO + fbb by the ratio of that loaded run to the
 frozen network at fLO. The loaded run adds 0.51 dB at 8 units and -0.03 dB

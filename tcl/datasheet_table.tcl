@@ -1,5 +1,5 @@
-# Specification table of the datasheet from a sign-off run's values.csv
-#   tclsh tcl/datasheet_table.tcl LIMITS VALUES RUN_LABEL
+# Specification table of the datasheet from a sign-off run
+#   tclsh tcl/datasheet_table.tcl LIMITS RUN RUN_LABEL
 
 namespace eval sheet {}
 
@@ -61,6 +61,26 @@ proc sheet::read_values {path} {
     return $values
 }
 
+# What a bench simulated, from the cells that signoff wrote into its run
+# folder at tt: the project's extraction of mixer_path, or schematics only.
+# values.csv is not used for this, because it names every row's netlist
+# schematic.
+proc sheet::source {run bench} {
+    set path [file join $run spec $bench tt cells.spice]
+    if {![file readable $path]} {
+        error "no cells.spice for bench $bench at tt in $run"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\* mixer_path, extracted} $text]} {
+        set where "extracted core"
+    } else {
+        set where "schematic"
+    }
+    return $where
+}
+
 proc sheet::number {value} {
     if {abs($value) >= 100} {
         return [format %.1f $value]
@@ -71,7 +91,7 @@ proc sheet::number {value} {
     return [format %.3f $value]
 }
 
-proc sheet::table {limits values label} {
+proc sheet::table {limits values label {sources {}}} {
     set lines {}
     lappend lines "| Row | Conditions | Min | Typ | Max | Limit | Margin | Unit | Source |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
@@ -90,16 +110,23 @@ proc sheet::table {limits values label} {
         }
         set numbers {}
         set typical {}
-        set sources {}
+        set netlists {}
         foreach entry [dict get $values $name] {
             lassign $entry where value netlist
             lappend numbers $value
             if {$where eq "tt"} {
                 set typical $value
             }
-            if {$netlist ni $sources} {
-                lappend sources $netlist
+            if {$netlist ni $netlists} {
+                lappend netlists $netlist
             }
+        }
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[dict exists $sources $bench]} {
+            set netlists [list [dict get $sources $bench]]
+        }
+        if {[string match *.model_* [dict get $row figure]]} {
+            set netlists [list "model against the [join $netlists {, }]"]
         }
         set least [tcl::mathfunc::min {*}$numbers]
         set greatest [tcl::mathfunc::max {*}$numbers]
@@ -128,19 +155,27 @@ proc sheet::table {limits values label} {
         }
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             $about $conditions [number $least] $typical_text [number $greatest] \
-            [join $limit ", "] $margin $unit "[join $sources ", "], $label"]
+            [join $limit ", "] $margin $unit "[join $netlists ", "], $label"]
     }
     return [join $lines \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "datasheet_table.tcl"} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tcl/datasheet_table.tcl LIMITS VALUES RUN_LABEL"
+        puts stderr "usage: tclsh tcl/datasheet_table.tcl LIMITS RUN RUN_LABEL"
         exit 2
     }
-    lassign $argv limits values label
+    lassign $argv limits run label
     if {[catch {
-        puts [sheet::table [sheet::read_limits $limits] [sheet::read_values $values] $label]
+        set rows [sheet::read_limits $limits]
+        set sources [dict create]
+        foreach row $rows {
+            set bench [lindex [split [dict get $row figure] .] 0]
+            if {![dict exists $sources $bench]} {
+                dict set sources $bench [sheet::source $run $bench]
+            }
+        }
+        puts [sheet::table $rows [sheet::read_values [file join $run spec values.csv]] $label $sources]
     } message]} {
         puts stderr "datasheet table: $message"
         exit 1

@@ -56,4 +56,24 @@ test values-2 {a file with another header fails} -setup {
     file delete $path
 } -returnCodes error -match glob -result {*unexpected header 'name,value'}
 
+test source-1 {a bench on the project's extraction} -body {
+    sheet::source [file join $cases run] tone
+} -result {extracted core}
+
+test source-2 {a bench on schematics only} -body {
+    sheet::source [file join $cases run] startup
+} -result schematic
+
+test source-3 {a bench without a run folder fails} -body {
+    sheet::source [file join $cases run] noise
+} -returnCodes error -match glob -result {no cells.spice for bench noise at tt in *}
+
+test source-4 {a model figure is named as the model against its core} -body {
+    set rows [list [dict create name agreement figure gain.model_error_db max 0.5 unit dB about Model]]
+    set values [dict create agreement [list [list tt 0.09 schematic]]]
+    sheet::table $rows $values "run X" [dict create gain "extracted core"]
+} -result {| Row | Conditions | Min | Typ | Max | Limit | Margin | Unit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Model | tt, slow, fast | 0.090 | 0.090 | 0.090 | at most 0.5 | 0.410 | dB | model against the extracted core, run X |}
+
 cleanupTests

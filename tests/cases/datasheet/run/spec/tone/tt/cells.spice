@@ -1,0 +1,2 @@
+* The cells of bench tone
+* mixer_path, extracted by the project
