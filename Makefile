@@ -94,3 +94,14 @@ LINEARITY ?= build/linearity
 
 plots:
 	tclsh tcl/plots.tcl $(RUN) doc -linearity $(LINEARITY)
+
+# The model bench at tt alone and its step from 2 to 4 units against the
+# step bounds, the check that the planted fault segment2_one_unit must fail
+MODEL_LOG := build/signoff/upconverter.sim.model/spec/model/tt/command.log
+
+.PHONY: model-steps
+
+model-steps:
+	rm -f $(MODEL_LOG)
+	signoff sim signoff/upconverter.toml model --corner tt --samples 0
+	tclsh tcl/model_steps.tcl $(MODEL_LOG)

@@ -24,7 +24,7 @@ Runs named here:
 - Gain trials: `signoff sim signoff/upconverter.toml gain --corner tt
   --samples 0`, extracted unless named schematic (`--schematic`).
 - Release run: `signoff run signoff/upconverter.toml --release` at commit
-  706b727, extracted core; its gain bench runs the model beside the
+  3282f96, extracted core; its gain bench runs the model beside the
   transistors at tt, slow and fast.
 
 First review of the plan
@@ -397,11 +397,15 @@ Model and planted faults
 The real-number model takes its parameters from block runs of the same
 netlists inside the gain bench, so a fault in the circuit reaches the model
 through those runs and not through the transistors' tone. The faults check
-of CI plants each fault in a copy and reruns what catches it at tt, slow and
-fast. segment2_one_unit is caught by a goal on the model bench, which runs
-the gain bench's block runs and the model without the whole-circuit tones,
-so that its rerun costs about a third of the gain bench's; the others by rows of the
-specification. The table gives what each read with and without the fault.
+of CI plants each fault in a copy. segment2_enable_g1 and
+startup_injector_on_p are caught by rows of the specification, rerun at tt,
+slow and fast. segment2_one_unit is caught by an own test, `make
+model-steps`, which runs the model bench at tt (the gain bench's block runs
+and the model, without the whole-circuit tones) and fails when the model's
+step from 2 to 4 units leaves the specification's step bounds. Its rerun
+costs about a third of one gain bench, where rerunning step_2_4 would cost
+three gain benches. The table gives what each read with and without the
+fault.
 
 .. list-table::
    :header-rows: 1
@@ -422,8 +426,8 @@ specification. The table gives what each read with and without the fault.
      - segment 2 entered at one unit (k = 1) in the schematic, with its
        extraction to match (a build script halves segment 2 in the merged
        extraction)
-     - the goal on the model bench's model_step_2_4_db (5.5 to 6.5 dB),
-       which reads 3.799 dB at tt; the gain bench on the same copy reads
+     - `make model-steps`: the model bench's model_step_2_4_db reads
+       3.799 dB at tt, out of 5.5 to 6.5 dB; the gain bench on the same copy reads
        step_2_4 3.787 dB and model_error_db 0.068 (tt, a copy with the patch
        and the build applied, commit 089941f)
      - step_2_4 6.337 dB, model_step_2_4_db 6.354 dB at tt (release run)

@@ -19,7 +19,7 @@ This is the transmit up-converter of a CDMA PCS handset transceiver, designed at
 
 ## Results
 
-The release run, `signoff run signoff/upconverter.toml --release` at commit 706b727, gives these figures. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up bench is a schematic of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
+The release run, `signoff run signoff/upconverter.toml --release` at commit 3282f96, gives these figures. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up bench is a schematic of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The tone bench reads the transconductor's margins and current through shadow dev
 |---|---|---|
 | tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, index_peak, stress_gm_v, vpump, vcasc, dvcasc_mv, and the idle currents with the LO pins at 0 V |
 | gain | bench/gain.tcl | the tone at 1, 2, 4 and 8 units over half a baseband period, with the wanted line fitted among its neighbours: step_1_2_db, step_2_4_db, step_4_8_db, range_db; then the model's parameters from block runs at the same corner, the model's output at each setting and model_error_db, the worst difference from the transistors |
-| model | bench/model.tcl | the gain bench's block runs and the model alone, without the tones: the model's output at each setting and its steps; a goal holds model_step_2_4_db to the step bounds |
+| model | bench/model.tcl | the gain bench's block runs and the model alone, without the tones: the model's output at each setting and its steps. No row uses it, so signoff run leaves it out; `make model-steps` runs it at tt and holds model_step_2_4_db to the step bounds, the test that the planted fault segment2_one_unit fails |
 | noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states with vpump held at the carrier run's mean |
 | bias | bench/bias.sp | vcm, the bias current of one position and the DC modulation index at full scale, one frozen LO state |
 | startup | bench/startup.sp | start_ns of the bias core, worst of fast and 1 ms ramps in either order and en toggled, with the LO stopped |

@@ -59,25 +59,25 @@ The gain bench of the release run gives these figures on the extracted core. Any
 
 ## Performance
 
-The table comes from the release run, `signoff run signoff/upconverter.toml --release` at commit 706b727, whose benches are also the CI run's. The whole-circuit benches (tone, gain, noise) simulate the project's extraction of mixer_path in both paths and every other block as a schematic with estimated wire loads, which the table calls the extracted core. Min and max are over tt, slow and fast, or over the 20 fixed mismatch seeds at tt for image and LO leakage, whose Typ is their mean. The margin is to the nearer limit at the worst value, and a negative margin is a miss. The noise is an estimate from .noise on frozen LO states, because ngspice has no periodic noise analysis. The table is written by tcl/datasheet_table.tcl from the run's values.csv (`tclsh tcl/datasheet_table.tcl signoff/upconverter.limits.toml build/signoff/upconverter "release run of 706b727"`).
+The table comes from the release run, `signoff run signoff/upconverter.toml --release` at commit 3282f96, whose benches are also the CI run's. The whole-circuit benches (tone, gain, noise) simulate the project's extraction of mixer_path in both paths and every other block as a schematic with estimated wire loads, which the table calls the extracted core. Min and max are over tt, slow and fast, or over the 20 fixed mismatch seeds at tt for image and LO leakage, whose Typ is their mean. The margin is to the nearer limit at the worst value, and a negative margin is a miss. The noise is an estimate from .noise on frozen LO states, because ngspice has no periodic noise analysis. The table is written by tcl/datasheet_table.tcl from the run's values.csv (`tclsh tcl/datasheet_table.tcl signoff/upconverter.limits.toml build/signoff/upconverter "release run of 3282f96"`).
 
 | Row | Conditions | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Output power at maximum gain, full-scale tone, into 50 ohm (extracted core) | tt, slow, fast | -2.346 | -1.175 | -0.535 | at least -6 | 3.654 | dBm | extracted core, release run of 706b727 |
-| Whole circuit on transistors, wanted sideband at the typical corner | tt | -1.175 | -1.175 | -1.175 | at least -6 | 4.825 | dBm | extracted core, release run of 706b727 |
-| Receive-band noise at 80 MHz offset at full output, estimate from .noise (extracted core) | tt, slow, fast | -158.5 | -157.4 | -156.6 | at most -148 | 8.585 | dBc/Hz | extracted core, release run of 706b727 |
-| Receive-band noise, stretch | tt, slow, fast, stretch | -158.5 | -157.4 | -156.6 | at most -155 | 1.585 | dBc/Hz | extracted core, release run of 706b727 |
-| Gain step from 1 to 2 active units | tt, slow, fast | 6.174 | 6.174 | 6.177 | at least 5.5, at most 6.5 | 0.323 | dB | extracted core, release run of 706b727 |
-| Gain step from 2 to 4 active units | tt, slow, fast | 6.286 | 6.337 | 6.360 | at least 5.5, at most 6.5 | 0.140 | dB | extracted core, release run of 706b727 |
-| Gain step from 4 to 8 active units | tt, slow, fast | 6.431 | 6.578 | 6.682 | at least 5.5, at most 6.5 | -0.182 | dB | extracted core, release run of 706b727 |
-| Gain range from 1 to 8 active units | tt, slow, fast | 18.89 | 19.09 | 19.22 | at least 17.5, at most 18.5 | -0.717 | dB | extracted core, release run of 706b727 |
-| Image at maximum gain, every mismatch sample, before trim | tt, 20 mismatch samples | -59.33 | -47.10 | -37.25 | at most -28 | 9.245 | dBc | extracted core, release run of 706b727 |
-| Image, stretch | tt, 20 mismatch samples, stretch | -59.33 | -47.10 | -37.25 | at most -35 | 2.245 | dBc | extracted core, release run of 706b727 |
-| LO leakage at maximum power, every mismatch sample, before trim | tt, 20 mismatch samples | -59.81 | -49.69 | -38.42 | at most -35 | 3.420 | dBc | extracted core, release run of 706b727 |
-| Counter-intermodulation at LO minus three times the tone | tt, slow, fast | -51.59 | -50.32 | -48.10 | at most -40 | 8.095 | dBc | extracted core, release run of 706b727 |
-| Whole-circuit supply power at maximum gain | tt | 66.92 | 66.92 | 66.92 | at most 80 | 13.08 | mW | extracted core, release run of 706b727 |
-| Beta-multiplier bias start-up after the supply ramp | tt, slow, fast | 64.36 | 69.65 | 91.15 | at most 2000 | 1908.9 | ns | schematic, release run of 706b727 |
-| Model output power against the transistors, worst gain setting | tt, slow, fast | 0.066 | 0.091 | 0.106 | at most 0.5 | 0.394 | dB | model against the extracted core, release run of 706b727 |
+| Output power at maximum gain, full-scale tone, into 50 ohm (extracted core) | tt, slow, fast | -2.346 | -1.175 | -0.535 | at least -6 | 3.654 | dBm | extracted core, release run of 3282f96 |
+| Whole circuit on transistors, wanted sideband at the typical corner | tt | -1.175 | -1.175 | -1.175 | at least -6 | 4.825 | dBm | extracted core, release run of 3282f96 |
+| Receive-band noise at 80 MHz offset at full output, estimate from .noise (extracted core) | tt, slow, fast | -158.5 | -157.4 | -156.6 | at most -148 | 8.585 | dBc/Hz | extracted core, release run of 3282f96 |
+| Receive-band noise, stretch | tt, slow, fast, stretch | -158.5 | -157.4 | -156.6 | at most -155 | 1.585 | dBc/Hz | extracted core, release run of 3282f96 |
+| Gain step from 1 to 2 active units | tt, slow, fast | 6.174 | 6.174 | 6.177 | at least 5.5, at most 6.5 | 0.323 | dB | extracted core, release run of 3282f96 |
+| Gain step from 2 to 4 active units | tt, slow, fast | 6.286 | 6.337 | 6.360 | at least 5.5, at most 6.5 | 0.140 | dB | extracted core, release run of 3282f96 |
+| Gain step from 4 to 8 active units | tt, slow, fast | 6.431 | 6.578 | 6.682 | at least 5.5, at most 6.5 | -0.182 | dB | extracted core, release run of 3282f96 |
+| Gain range from 1 to 8 active units | tt, slow, fast | 18.89 | 19.09 | 19.22 | at least 17.5, at most 18.5 | -0.717 | dB | extracted core, release run of 3282f96 |
+| Image at maximum gain, every mismatch sample, before trim | tt, 20 mismatch samples | -59.33 | -47.10 | -37.25 | at most -28 | 9.245 | dBc | extracted core, release run of 3282f96 |
+| Image, stretch | tt, 20 mismatch samples, stretch | -59.33 | -47.10 | -37.25 | at most -35 | 2.245 | dBc | extracted core, release run of 3282f96 |
+| LO leakage at maximum power, every mismatch sample, before trim | tt, 20 mismatch samples | -59.81 | -49.69 | -38.42 | at most -35 | 3.420 | dBc | extracted core, release run of 3282f96 |
+| Counter-intermodulation at LO minus three times the tone | tt, slow, fast | -51.59 | -50.32 | -48.10 | at most -40 | 8.095 | dBc | extracted core, release run of 3282f96 |
+| Whole-circuit supply power at maximum gain | tt | 66.92 | 66.92 | 66.92 | at most 80 | 13.08 | mW | extracted core, release run of 3282f96 |
+| Beta-multiplier bias start-up after the supply ramp | tt, slow, fast | 64.36 | 69.65 | 91.15 | at most 2000 | 1908.9 | ns | schematic, release run of 3282f96 |
+| Model output power against the transistors, worst gain setting | tt, slow, fast | 0.066 | 0.091 | 0.106 | at most 0.5 | 0.394 | dB | model against the extracted core, release run of 3282f96 |
 
 ![Output spectrum](spectrum.png)
 
