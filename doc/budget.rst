@@ -10,7 +10,7 @@ schematic) or from a schematic alone.
 Runs named here:
 
 - Release run: `signoff run signoff/upconverter.toml --release` at commit
-  3282f96, whose benches also run in CI. tone, gain and noise simulate
+  9ce36af, whose benches also run in CI. tone, gain and noise simulate
   the extracted core; bias, lo, startup and pump are schematics.
 - Records run casc: `signoff sim signoff/records/upconverter.toml casc
   --corner tt,slow,fast --samples 0` at commit fbee724, the cascode gate

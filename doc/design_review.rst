@@ -24,8 +24,9 @@ Runs named here:
 - Gain trials: `signoff sim signoff/upconverter.toml gain --corner tt
   --samples 0`, extracted unless named schematic (`--schematic`).
 - Release run: `signoff run signoff/upconverter.toml --release` at commit
-  3282f96, extracted core; its gain bench runs the model beside the
-  transistors at tt, slow and fast.
+  9ce36af, extracted core; its gain bench runs the model beside the
+  transistors at tt, slow and fast. The CI run of the same commit read the
+  same figures.
 
 First review of the plan
 ------------------------
@@ -141,7 +142,11 @@ First review of the plan
        netlist, with every finger a device, had not finished a tone run
        after 10 minutes of CPU. In the CI run the start-up bench, which runs
        the LO for 300 ns in each of five cases, took about 20 minutes a
-       corner, the longest single run.
+       corner, the longest single run. After the changes in doc/failures.rst
+       (CI longer than its aim) the CI run of commit 9ce36af, with the model
+       in the gain bench, took 34.5 minutes on 8 cores and 241 minutes of
+       CPU: 23 minutes of spec, 10 of planted faults (ci_time in the
+       pending list, against the 30 minutes aimed at).
    * - 12
      - LO leakage near -37.5 dBc over 20 seeds, and the 2 nm length spread
        does not shrink with width.

@@ -476,3 +476,60 @@ the frozen transimpedance at fLO + fbb by the ratio of that loaded run to the
 frozen network at fLO. The loaded run adds 0.51 dB at 8 units and -0.03 dB
 at 1 unit, and the model then reads within 0.1 dB of the transistors at
 every setting at tt (gain bench, extracted core).
+
+Goal on a bench that no row uses
+--------------------------------
+The planted fault segment2_one_unit was first aimed at a goal on the model
+bench's model_step_2_4_db, so that its rerun would not need the gain bench's
+tones. The release run at commit 3282f96 stopped the goals check with an
+error, because signoff run does not run a bench that no row uses and
+measures a goal from the rows' figures alone. The fault is now caught by an
+own test, `make model-steps`, which runs the model bench at tt through
+`signoff sim` and holds the model's step from 2 to 4 units to the step
+bounds.
+
+CI longer than its aim
+----------------------
+The CI run of commit fa4a1b9 took 65.7 minutes on 8 cores. signoff run
+starts eight bench runs at once, runs only the benches that rows use, and
+then reruns each planted fault's row at tt, slow and fast, two bench runs at
+a time for each fault. The start-up bench ran the LO for 300 ns in each of
+its five cases, about 17 minutes of CPU a corner, and its planted fault
+reran it three times. The gain bench ran four whole tone records and would
+have carried the model's block runs as well, and a second planted fault on
+its row would have rerun it three more times.
+
+Four changes went in, each run at tt against the bench before it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Before
+     - After
+   * - The pump's start from rest leaves the start-up bench for a pump
+       bench of one case, and the start-up bench stops where the LO started
+     - more than 16.8 minutes of CPU (a run stopped unfinished there);
+       start_ns 70 and pump_ns 75.5 ns in the CI run of fa4a1b9
+     - start_ns 69.7 ns in 1.5 minutes, pump_ns 75.4 ns in 3.0 minutes
+   * - The gain bench's tones record half a baseband period, with the
+       wanted line fitted among the image, LO, counter-IM, third harmonic,
+       3 fLO - fbb and 2 fLO
+     - usb at 1 and 8 units -20.263 and -1.175 dBm (single-bin DFT over a
+       whole period)
+     - -20.2626 and -1.1740 dBm; steps the same within 0.001 dB at slow and
+       fast
+   * - The noise bench's four frozen states and its output network are
+       decks of their own, because every .noise point solves the whole deck
+     - 11.7 minutes of CPU, rx_dbc_hz -157.43
+     - 7.6 minutes of CPU, every figure the same
+   * - segment2_one_unit is caught by `make model-steps` (the model bench at
+       tt) and not by a rerun of step_2_4
+     - three gain benches, about 60 minutes of CPU
+     - two model benches (the fault's copy and a clean one), about 14
+       minutes of CPU
+
+Without the fit, half a period put the wanted line 0.02 dB high, because
+the line at 3 fLO - fbb (-26 dBc at the load) does not fall on a bin of the
+shorter record.

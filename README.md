@@ -19,7 +19,7 @@ This is the transmit up-converter of a CDMA PCS handset transceiver, designed at
 
 ## Results
 
-The release run, `signoff run signoff/upconverter.toml --release` at commit 3282f96, gives these figures. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up bench is a schematic of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
+The release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af, gives these figures. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up bench is a schematic of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ ngspice has no periodic noise analysis, so every noise figure here is an estimat
 
 model/upconverter.sv is a real-number SystemVerilog model of the IP around the LO, built with Verilator (`make model`) together with its self-checking testbench, model/upconverter_tb.sv. Each path's transconductor compresses its own baseband, the active segments' transconductance and the switching wave's fundamental give the output current, the Q path enters with its gain ratio and quadrature error, the LO leakage adds, and the output network's transimpedance of the active setting gives the load voltage, with the noise floor as white noise. model/README.md gives its equations, ports and parameter file.
 
-The gain bench writes the parameters at each corner from block runs of the same netlists (tcl/params.tcl): frozen LO states for each segment's transconductance, the large-signal curve and the noise floor, the LO running with DC on the baseband for the switching wave, the quadrature and the leakage, and the balun with the IP attached, frozen and with the LO running into it, for the transimpedance at each setting. It then runs the model and prints its output power at each setting beside the transistors'. Records too long for CI use the model: `make linearity` (output power and counter-IM against baseband amplitude to 3 dB past full scale, the 1 dB compression point, and the tone bench's point at tt beside it) and `make spectrum` (a band-limited CDMA baseband through the model, its spectrum and the adjacent-channel ratios), both with the parameters of a whole sign-off run's gain bench at tt.
+The gain bench writes the parameters at each corner from block runs of the same netlists (tcl/blocks.tcl, tcl/params.tcl): frozen LO states for each segment's transconductance, the large-signal curve and the noise floor, the LO running with DC on the baseband for the switching wave, the quadrature and the leakage, and the balun with the IP attached, frozen and with the LO running into it, for the transimpedance at each setting. It then runs the model and prints its output power at each setting beside the transistors'. Records too long for CI use the model: `make linearity` (output power and counter-IM against baseband amplitude to 3 dB past full scale, the 1 dB compression point, and the tone bench's point at tt beside it) and `make spectrum` (a band-limited CDMA baseband through the model, its spectrum and the adjacent-channel ratios), both with the parameters of a whole sign-off run's gain bench at tt.
 
 ## Build and test
 
@@ -110,7 +110,7 @@ draws and extracts mixer_path and runs the main job, the whole circuit's tone at
 
     make ci
 
-is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block and loop benches). `make layout-png` redraws doc/layout.png. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
+is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block and loop benches). `make layout-png` redraws doc/layout.png. `make model-steps` runs the model bench at tt and holds its step from 2 to 4 units to the step bounds. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
 
 make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2700 of the 2743 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
 
@@ -154,4 +154,6 @@ The gain steps miss on the extracted core while the schematic meets them (5.99 a
 
 Other figures of the release run, per corner (tt, slow, fast), tone bench on the extracted core: margin_gm_mv 123, 135, 135, margin_casc_mv 181, 117, 232, peak modulation index 0.47, 0.46, 0.45, vcasc 1.637, 1.719, 1.590 V, dvcasc_mv 1.45, 2.46 (over the 2 mV that the design keeps, listed), 0.91, the transconductor's worst terminal-to-terminal voltage 1.212, 1.111, 1.320 V (vdd max 1.32 V), vcm 0.621, 0.718, 0.537 V. The pump bench (schematic, `signoff sim signoff/upconverter.toml pump --corner C` at commit 706b727) reads pump_ns 75.4, 161.4 and 45.9 ns at tt, slow and fast, from rest with the bias settled. signoff run does not run the pump, lo, bias and idle benches, because no row uses them, so their figures come from `signoff sim` or `make records`.
 
-The release run's verdict and the CI run's time follow when those runs have finished.
+The CI run, `.ci/run` with an empty HOME in a clean clone of commit 9ce36af with ../shared beside it, exited 0 in 34.5 minutes on 8 cores (241 minutes of CPU). It ran the Tcl tests (218 passed), built the model and the layout, and ended with SIGNOFF PASS for signoff/mixer_path.toml and SIGNOFF OPEN for signoff/upconverter.toml, whose spec check (23 minutes) left open exactly step_4_8 and gain_range, both on the pending list, while its three planted faults (10 minutes) and lock passed. The specification aims at 30 minutes, so ci_time stays on the pending list; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
+
+The release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af (the same commit), ended with SIGNOFF FAIL: lock and faults (3 of 3) passed, and the spec check failed on exactly step_4_8 (6.68 dB at fast) and gain_range (18.89 to 19.22 dB), because a release admits no open row and the locked limits give these rows no out_of_reach records. What else stood open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power, LV edges, drift, ripple, supply ramp, restart at the corners and junctions, the cascode margin and LV stress at two crossings, ci_time, and a tool row on signoff's labelling of the extracted rows as schematic. It took 42.4 minutes on 8 cores, longer than the CI run, whose spec check took 23 minutes against the release run's 30.

@@ -59,25 +59,25 @@ The gain bench of the release run gives these figures on the extracted core. Any
 
 ## Performance
 
-The table comes from the release run, `signoff run signoff/upconverter.toml --release` at commit 3282f96, whose benches are also the CI run's. The whole-circuit benches (tone, gain, noise) simulate the project's extraction of mixer_path in both paths and every other block as a schematic with estimated wire loads, which the table calls the extracted core. Min and max are over tt, slow and fast, or over the 20 fixed mismatch seeds at tt for image and LO leakage, whose Typ is their mean. The margin is to the nearer limit at the worst value, and a negative margin is a miss. The noise is an estimate from .noise on frozen LO states, because ngspice has no periodic noise analysis. The table is written by tcl/datasheet_table.tcl from the run's values.csv (`tclsh tcl/datasheet_table.tcl signoff/upconverter.limits.toml build/signoff/upconverter "release run of 3282f96"`).
+The table comes from the release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af, whose benches are also the CI run's. The whole-circuit benches (tone, gain, noise) simulate the project's extraction of mixer_path in both paths and every other block as a schematic with estimated wire loads, which the table calls the extracted core. Min and max are over tt, slow and fast, or over the 20 fixed mismatch seeds at tt for image and LO leakage, whose Typ is their mean. The margin is to the nearer limit at the worst value, and a negative margin is a miss. The noise is an estimate from .noise on frozen LO states, because ngspice has no periodic noise analysis. The table is written by tcl/datasheet_table.tcl from the run's values.csv (`tclsh tcl/datasheet_table.tcl signoff/upconverter.limits.toml build/signoff/upconverter "release run of 9ce36af"`).
 
 | Row | Conditions | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Output power at maximum gain, full-scale tone, into 50 ohm (extracted core) | tt, slow, fast | -2.346 | -1.175 | -0.535 | at least -6 | 3.654 | dBm | extracted core, release run of 3282f96 |
-| Whole circuit on transistors, wanted sideband at the typical corner | tt | -1.175 | -1.175 | -1.175 | at least -6 | 4.825 | dBm | extracted core, release run of 3282f96 |
-| Receive-band noise at 80 MHz offset at full output, estimate from .noise (extracted core) | tt, slow, fast | -158.5 | -157.4 | -156.6 | at most -148 | 8.585 | dBc/Hz | extracted core, release run of 3282f96 |
-| Receive-band noise, stretch | tt, slow, fast, stretch | -158.5 | -157.4 | -156.6 | at most -155 | 1.585 | dBc/Hz | extracted core, release run of 3282f96 |
-| Gain step from 1 to 2 active units | tt, slow, fast | 6.174 | 6.174 | 6.177 | at least 5.5, at most 6.5 | 0.323 | dB | extracted core, release run of 3282f96 |
-| Gain step from 2 to 4 active units | tt, slow, fast | 6.286 | 6.337 | 6.360 | at least 5.5, at most 6.5 | 0.140 | dB | extracted core, release run of 3282f96 |
-| Gain step from 4 to 8 active units | tt, slow, fast | 6.431 | 6.578 | 6.682 | at least 5.5, at most 6.5 | -0.182 | dB | extracted core, release run of 3282f96 |
-| Gain range from 1 to 8 active units | tt, slow, fast | 18.89 | 19.09 | 19.22 | at least 17.5, at most 18.5 | -0.717 | dB | extracted core, release run of 3282f96 |
-| Image at maximum gain, every mismatch sample, before trim | tt, 20 mismatch samples | -59.33 | -47.10 | -37.25 | at most -28 | 9.245 | dBc | extracted core, release run of 3282f96 |
-| Image, stretch | tt, 20 mismatch samples, stretch | -59.33 | -47.10 | -37.25 | at most -35 | 2.245 | dBc | extracted core, release run of 3282f96 |
-| LO leakage at maximum power, every mismatch sample, before trim | tt, 20 mismatch samples | -59.81 | -49.69 | -38.42 | at most -35 | 3.420 | dBc | extracted core, release run of 3282f96 |
-| Counter-intermodulation at LO minus three times the tone | tt, slow, fast | -51.59 | -50.32 | -48.10 | at most -40 | 8.095 | dBc | extracted core, release run of 3282f96 |
-| Whole-circuit supply power at maximum gain | tt | 66.92 | 66.92 | 66.92 | at most 80 | 13.08 | mW | extracted core, release run of 3282f96 |
-| Beta-multiplier bias start-up after the supply ramp | tt, slow, fast | 64.36 | 69.65 | 91.15 | at most 2000 | 1908.9 | ns | schematic, release run of 3282f96 |
-| Model output power against the transistors, worst gain setting | tt, slow, fast | 0.066 | 0.091 | 0.106 | at most 0.5 | 0.394 | dB | model against the extracted core, release run of 3282f96 |
+| Output power at maximum gain, full-scale tone, into 50 ohm (extracted core) | tt, slow, fast | -2.346 | -1.175 | -0.535 | at least -6 | 3.654 | dBm | extracted core, release run of 9ce36af |
+| Whole circuit on transistors, wanted sideband at the typical corner | tt | -1.175 | -1.175 | -1.175 | at least -6 | 4.825 | dBm | extracted core, release run of 9ce36af |
+| Receive-band noise at 80 MHz offset at full output, estimate from .noise (extracted core) | tt, slow, fast | -158.5 | -157.4 | -156.6 | at most -148 | 8.585 | dBc/Hz | extracted core, release run of 9ce36af |
+| Receive-band noise, stretch | tt, slow, fast, stretch | -158.5 | -157.4 | -156.6 | at most -155 | 1.585 | dBc/Hz | extracted core, release run of 9ce36af |
+| Gain step from 1 to 2 active units | tt, slow, fast | 6.174 | 6.174 | 6.177 | at least 5.5, at most 6.5 | 0.323 | dB | extracted core, release run of 9ce36af |
+| Gain step from 2 to 4 active units | tt, slow, fast | 6.286 | 6.337 | 6.360 | at least 5.5, at most 6.5 | 0.140 | dB | extracted core, release run of 9ce36af |
+| Gain step from 4 to 8 active units | tt, slow, fast | 6.431 | 6.578 | 6.682 | at least 5.5, at most 6.5 | -0.182 | dB | extracted core, release run of 9ce36af |
+| Gain range from 1 to 8 active units | tt, slow, fast | 18.89 | 19.09 | 19.22 | at least 17.5, at most 18.5 | -0.717 | dB | extracted core, release run of 9ce36af |
+| Image at maximum gain, every mismatch sample, before trim | tt, 20 mismatch samples | -59.33 | -47.10 | -37.25 | at most -28 | 9.245 | dBc | extracted core, release run of 9ce36af |
+| Image, stretch | tt, 20 mismatch samples, stretch | -59.33 | -47.10 | -37.25 | at most -35 | 2.245 | dBc | extracted core, release run of 9ce36af |
+| LO leakage at maximum power, every mismatch sample, before trim | tt, 20 mismatch samples | -59.81 | -49.69 | -38.42 | at most -35 | 3.420 | dBc | extracted core, release run of 9ce36af |
+| Counter-intermodulation at LO minus three times the tone | tt, slow, fast | -51.59 | -50.32 | -48.10 | at most -40 | 8.095 | dBc | extracted core, release run of 9ce36af |
+| Whole-circuit supply power at maximum gain | tt | 66.92 | 66.92 | 66.92 | at most 80 | 13.08 | mW | extracted core, release run of 9ce36af |
+| Beta-multiplier bias start-up after the supply ramp | tt, slow, fast | 64.36 | 69.65 | 91.15 | at most 2000 | 1908.9 | ns | schematic, release run of 9ce36af |
+| Model output power against the transistors, worst gain setting | tt, slow, fast | 0.066 | 0.091 | 0.106 | at most 0.5 | 0.394 | dB | model against the extracted core, release run of 9ce36af |
 
 ![Output spectrum](spectrum.png)
 
@@ -122,7 +122,7 @@ The gain bench writes the model's parameters at each corner from block simulatio
 | slow | -21.24, -15.05, -8.75, -2.24 | -21.24, -15.06, -8.78, -2.35 | 0.107 | -105.6, -61.9, -53.3 | -159.3 |
 | fast | -19.75, -13.57, -7.20, -0.47 | -19.75, -13.58, -7.22, -0.53 | 0.066 | -117.9, -61.6, -52.2 | -157.9 |
 
-The model's figures are from the release run's gain bench, model against the extracted core, and model_agreement holds them to 0.5 dB. Its image is that of the nominal circuit, with no mismatch, and its noise floor leaves out the LO chains' jitter, which the noise bench adds (-165.3 dBc/Hz at tt). Its counter-IM is 2 dB below the tone bench's, because the frozen curve of the transconductors misses what the switching and the output swing add. With the planted fault segment2_one_unit, the model's step from 2 to 4 units reads 3.80 dB against 6.35 dB, as the transistors' does (doc/design_review.rst, "Model and planted faults").
+The model's figures are from the release run's gain bench, model against the extracted core, and model_agreement holds them to 0.5 dB. Its image is that of the nominal circuit, with no mismatch, and its noise floor leaves out the LO chains' jitter, which the noise bench adds (-165.3 dBc/Hz at tt). Its counter-IM is 2 dB below the tone bench's. The model takes its third-order term from the frozen DC curve alone, and what the switching and the output swing add to it has not been separated. With the planted fault segment2_one_unit, the model's step from 2 to 4 units reads 3.80 dB against 6.35 dB, as the transistors' does (doc/design_review.rst, "Model and planted faults").
 
 ## Records from the model
 
