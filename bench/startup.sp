@@ -5,8 +5,8 @@ Bias start-up from supply ramps and from en
 
 
 * case timing, set per run by alterparam
-* The LO stays stopped, because its start is the pump bench's and the
-* pump draws nothing from the bias core's start-up.
+* The LO stays stopped. Its start from the settled bias is the pump bench's,
+* because in every case here it started only after the bias had settled.
 .param t_vdd=10n t_hv=20n t_ramp=10n t_off=1 t_on=2 t_edge=1n
 
 * supplies and enable

@@ -21,20 +21,20 @@ This is the transmit up-converter of a CDMA PCS handset transceiver, designed at
 
 The release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af, gives these figures. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up bench is a schematic of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Output power at 8 units, full scale (dBm) | at least -6 | -1.18 | -2.35 | -0.53 |
-| Noise at LO + 80 MHz (dBc/Hz, estimate) | at most -148 (stretch -155) | -157.4 | -158.5 | -156.6 |
-| Gain step 1 to 2 units (dB) | 6 +- 0.5 | 6.174 | 6.177 | 6.175 |
-| Gain step 2 to 4 units (dB) | 6 +- 0.5 | 6.337 | 6.286 | 6.360 |
-| Gain step 4 to 8 units (dB) | 6 +- 0.5 | 6.578 (missed) | 6.431 | 6.682 (missed) |
-| Gain range 1 to 8 units (dB) | 18 +- 0.5 | 19.09 (missed) | 18.89 (missed) | 19.22 (missed) |
-| Image, worst of 20 seeds (dBc) | at most -28 (stretch -35) | -37.2 | | |
-| LO leakage, worst of 20 seeds (dBc) | at most -35 | -38.4 | | |
-| Counter-IM at LO - 3 fbb (dBc) | at most -40 | -50.3 | -48.1 | -51.6 |
-| Supply power (mW) | at most 80 at tt | 66.9 | 52.4 | 81.1 |
-| Bias start-up (ns, schematic) | at most 2000 | 70 | 91 | 64 |
-| Model against the transistors, worst setting (dB) | at most 0.5 | 0.091 | 0.107 | 0.066 |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Output power at 8 units, full scale (dBm) | at least -6 | -1.18 | -2.35 | -0.53 | extracted core, release run |
+| Noise at LO + 80 MHz (dBc/Hz, estimate) | at most -148 (stretch -155) | -157.4 | -158.5 | -156.6 | extracted core, release run |
+| Gain step 1 to 2 units (dB) | 6 +- 0.5 | 6.174 | 6.177 | 6.175 | extracted core, release run |
+| Gain step 2 to 4 units (dB) | 6 +- 0.5 | 6.337 | 6.286 | 6.360 | extracted core, release run |
+| Gain step 4 to 8 units (dB) | 6 +- 0.5 | 6.578 (missed) | 6.431 | 6.682 (missed) | extracted core, release run |
+| Gain range 1 to 8 units (dB) | 18 +- 0.5 | 19.09 (missed) | 18.89 (missed) | 19.22 (missed) | extracted core, release run |
+| Image, worst of 20 seeds (dBc) | at most -28 (stretch -35) | -37.2 | | | extracted core, release run |
+| LO leakage, worst of 20 seeds (dBc) | at most -35 | -38.4 | | | extracted core, release run |
+| Counter-IM at LO - 3 fbb (dBc) | at most -40 | -50.3 | -48.1 | -51.6 | extracted core, release run |
+| Supply power (mW) | at most 80 at tt | 66.9 | 52.4 | 81.1 | extracted core, release run |
+| Bias start-up (ns) | at most 2000 | 70 | 91 | 64 | schematic, release run |
+| Model against the transistors, worst setting (dB) | at most 0.5 | 0.091 | 0.107 | 0.066 | model against the extracted core, release run |
 
 The datasheet, doc/datasheet.md, holds every row of the specification at each corner with its margin and source, the plots, the gain settings and the real-number model, and doc/budget.rst sets the noise terms and each block's power beside the plan's budget.
 
