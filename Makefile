@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test layout extract layout-png signoff ci sim records lock clean
+.PHONY: all test layout extract coupling layout-png signoff ci sim records lock clean
 
 # the main job: the whole circuit's tone at the typical corner, extracted core
 all: extract
@@ -27,6 +27,10 @@ layout:
 extract: layout
 	signoff extract signoff/mixer_path.toml mixer_path
 	tclsh tcl/merge_netlist.tcl build/extracted/mixer_path.spice build/extracted/mixer_path_merged.spice
+
+# the drawn cascodes' coupling from each output line to each pair source
+coupling: extract
+	tclsh tcl/coupling.tcl build/extracted/mixer_path.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/mixer_path.gds doc/layout.png
@@ -53,7 +57,7 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-ci: test extract
+ci: test coupling
 	@echo "== signoff/pending"; cat signoff/pending
 	@$(MAKE) --no-print-directory signoff
 

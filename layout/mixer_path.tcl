@@ -111,9 +111,19 @@ proc substrate_rail {y x1 x2 contact_x1} {
 # positions, stripe ends, gate pads) are those of these generated cells. Gate contacts face the output
 # lines, so pair B takes the bottom-contact variant, which is the exact mirror.
 set resistor [magic::gencell_makecell sg13g2::rppd w 2 l 1.9 bar 0]
-foreach {side top bottom} {-1 1 0 1 0 1} {
+#
+# The cascode's drain and source metal must not run side by side along its
+# fingers. With via1 and Metal2 along every finger each output line coupled
+# about 10 fF a unit to a pair source, which stores charge while the pair is
+# off and returns it at turn-on, so the output a unit grew with the number of
+# units. Drain vias cover the output end of each finger and source vias
+# the far end, and the contacts cover the middle 45 %, which leaves about
+# 2.5 fF a unit of Metal1 side by side. The contacted share sets that figure:
+# 60 % gave 3.1 fF and a range 0.08 dB wider at every corner.
+foreach {side top bottom drain source} {-1 1 0 -30 +30 1 0 1 +30 -30} {
     set cell(casc,$side) [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-        w 12.5 l 0.45 nf 3 guard 0 topc $top botc $bottom viagate 0]
+        w 12.5 l 0.45 nf 3 guard 0 topc $top botc $bottom viagate 0 \
+        viadrn $drain viasrc $source diffcov 45]
     set cell(gm,$side) [magic::gencell_makecell sg13g2::sg13_lv_nmos \
         w 8 l 0.3 nf 4 guard 0 topc $top botc $bottom viagate 0]
     set cell(swn,$side) [magic::gencell_makecell sg13g2::sg13_lv_nmos \
@@ -141,13 +151,13 @@ proc half_unit {xs segment} {
         set y_out [expr {$column == 1 ? $y_outp : $y_outn}]
         foreach dx {-1.245 0.415} {
             set x [expr {$xc + $dx}]
-            set from [my [expr {$y_casc + 6.125}]]
+            set from [my [expr {$y_casc + 5.5}]]
             set end [expr {$y_out > $from ? $y_out + 0.15 : $y_out - 0.15}]
             rect_abs metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $end
             rect_abs via2 [expr {$x - 0.1}] [expr {$y_out - 0.1}] [expr {$x + 0.1}] [expr {$y_out + 0.1}]
         }
         foreach dx {-0.415 1.245} {
-            drop [expr {$xc + $dx}] [expr {$y_casc - 6.315}] $da
+            drop [expr {$xc + $dx}] [expr {$y_casc - 5.5}] $da
         }
 
         # cascode gates to vcasc, which the other pair reaches from above
