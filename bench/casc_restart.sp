@@ -57,7 +57,7 @@ xgqn vdd vddhv 0 casc gmbias gqn mixer_group
 
 .control
 set num_threads=1
-save v(casc) v(en) v(icasc) v(loin) v(loip) v(loqn) v(loqp) v(vcm) v(vddc) v(vddhv) v(xcasc.bcas) v(xcasc.din) v(xcasc.dip) v(xcasc.dqn) v(xcasc.dqp) v(xcasc.enb) v(xcasc.hvlow) v(xcasc.nin) v(xcasc.nip) v(xcasc.nqn) v(xcasc.nqp) v(xcasc.nref) v(xcasc.run) v(xcasc.runmid) v(xcasc.s1) v(xcasc.stop) v(xcasc.vpump) v(xcasc.x) v(xcasc.xckin.gated) v(xcasc.xckin.gatedb) v(xcasc.xckin.lob) v(xcasc.xckin.mid) v(xcasc.xckip.gated) v(xcasc.xckip.gatedb) v(xcasc.xckip.lob) v(xcasc.xckip.mid) v(xcasc.xckqn.gated) v(xcasc.xckqn.gatedb) v(xcasc.xckqn.lob) v(xcasc.xckqn.mid) v(xcasc.xckqp.gated) v(xcasc.xckqp.gatedb) v(xcasc.xckqp.lob) v(xcasc.xckqp.mid)
+save v(casc) v(en) v(icasc) v(loin) v(loip) v(loqn) v(loqp) v(vcm) v(vddc) v(vddhv) v(xcasc.bcas) v(xcasc.din) v(xcasc.dip) v(xcasc.dqn) v(xcasc.dqp) v(xcasc.enb) v(xcasc.hvlow) v(xcasc.nin) v(xcasc.nip) v(xcasc.nqn) v(xcasc.nqp) v(xcasc.nref) v(xcasc.run) v(xcasc.runmid) v(xcasc.s1) v(xcasc.stop) v(xcasc.vpump) v(xcasc.x) v(xcasc.xckin.gated) v(xcasc.xckin.gatedb) v(xcasc.xckin.lob) v(xcasc.xckin.mid) v(xcasc.xckip.gated) v(xcasc.xckip.gatedb) v(xcasc.xckip.lob) v(xcasc.xckip.mid) v(xcasc.xckqn.gated) v(xcasc.xckqn.gatedb) v(xcasc.xckqn.lob) v(xcasc.xckqn.mid) v(xcasc.xckqp.gated) v(xcasc.xckqp.gatedb) v(xcasc.xckqp.lob) v(xcasc.xckqp.mid) v(xcasc.pwip) v(xcasc.pwin) v(xcasc.pwqp) v(xcasc.pwqn) v(xcasc.nwt) v(xcasc.nwprep) v(xcasc.prep) v(xcasc.bd) v(xcasc.sd) v(xcasc.g)
 save i(vpvddhv)
 
 * worst voltage between any two terminals, sample by sample
@@ -83,15 +83,43 @@ meas tran high_node_restart find high_node at=$&t_on
 let restart_node_v = high_node_restart - vddhv_level
 let restart_standby_ua = 1e6 * stopped_vddhv
 print vpump_running vcasc_running vpump_restart vcasc_restart restart_node_v restart_standby_ua
-let restart_lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(vddhv)) * late)
-let restart_lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(vddhv)) * late)
-let restart_lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(vddhv)) * late)
-let restart_lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(vddhv)) * late)
-let restart_lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let restart_lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let restart_lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let restart_lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let restart_lv_xprep_v = vecmax(spread(v(vddhv),v(vddhv),v(xcasc.vpump),v(vddhv)) * late)
+* forward bias of the pump's junctions: the switches' n+ into their p-wells
+* and the p-wells into vddhv's isolating n-well, the transfer switches' p+
+* into their shared n-well, xprep's p+ into its well, and the devices whose
+* n-well is vpump or vddhv
+define jmax(a, b) (a + b + abs(a - b)) / 2
+let jn_ip = jmax(v(xcasc.pwip) - v(xcasc.nip), v(xcasc.pwip) - v(vddhv))
+let jn_in = jmax(v(xcasc.pwin) - v(xcasc.nin), v(xcasc.pwin) - v(vddhv))
+let jn_qp = jmax(v(xcasc.pwqp) - v(xcasc.nqp), v(xcasc.pwqp) - v(vddhv))
+let jn_qn = jmax(v(xcasc.pwqn) - v(xcasc.nqn), v(xcasc.pwqn) - v(vddhv))
+let jp_top = jmax(jmax(v(xcasc.nip), v(xcasc.nin)), jmax(v(xcasc.nqp), v(xcasc.nqn)))
+let j_transfer = jmax(jp_top, v(xcasc.vpump)) - v(xcasc.nwt)
+let j_prep = jmax(v(vddhv), v(xcasc.vpump)) - v(xcasc.nwprep)
+let j_rails = jmax(jmax(jmax(v(xcasc.prep), v(xcasc.bd)), jmax(v(xcasc.sd), v(casc))) - v(xcasc.vpump), v(xcasc.g) - v(vddhv))
+let j_charging = jmax(jmax(jn_ip, jn_in), jmax(jn_qp, jn_qn))
+let j_all = jmax(jmax(j_charging, j_transfer), jmax(j_prep, j_rails))
+let restart_junction_v = vecmax(j_all * late)
+print restart_junction_v
+let restart_lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(xcasc.pwip)) * late)
+let restart_lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(xcasc.pwin)) * late)
+let restart_lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(xcasc.pwqp)) * late)
+let restart_lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(xcasc.pwqn)) * late)
+let restart_lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.nwt)) * late)
+let restart_lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.nwt)) * late)
+let restart_lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.nwt)) * late)
+let restart_lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.nwt)) * late)
+let restart_lv_xsnip1_v = vecmax(spread(v(xcasc.pwip),v(xcasc.nin),v(xcasc.nip),v(xcasc.pwip)) * late)
+let restart_lv_xsnip2_v = vecmax(spread(v(xcasc.pwip),v(xcasc.nip),v(vddhv),v(xcasc.pwip)) * late)
+let restart_lv_xsnwip_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nin),v(xcasc.nip),v(xcasc.nwt)) * late)
+let restart_lv_xsnin1_v = vecmax(spread(v(xcasc.pwin),v(xcasc.nip),v(xcasc.nin),v(xcasc.pwin)) * late)
+let restart_lv_xsnin2_v = vecmax(spread(v(xcasc.pwin),v(xcasc.nin),v(vddhv),v(xcasc.pwin)) * late)
+let restart_lv_xsnwin_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nip),v(xcasc.nin),v(xcasc.nwt)) * late)
+let restart_lv_xsnqp1_v = vecmax(spread(v(xcasc.pwqp),v(xcasc.nqn),v(xcasc.nqp),v(xcasc.pwqp)) * late)
+let restart_lv_xsnqp2_v = vecmax(spread(v(xcasc.pwqp),v(xcasc.nqp),v(vddhv),v(xcasc.pwqp)) * late)
+let restart_lv_xsnwqp_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nqn),v(xcasc.nqp),v(xcasc.nwt)) * late)
+let restart_lv_xsnqn1_v = vecmax(spread(v(xcasc.pwqn),v(xcasc.nqp),v(xcasc.nqn),v(xcasc.pwqn)) * late)
+let restart_lv_xsnqn2_v = vecmax(spread(v(xcasc.pwqn),v(xcasc.nqn),v(vddhv),v(xcasc.pwqn)) * late)
+let restart_lv_xsnwqn_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nqp),v(xcasc.nqn),v(xcasc.nwt)) * late)
 let restart_lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)) * late)
 let restart_lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0) * late)
 let restart_lv_xenp_v = vecmax(spread(v(xcasc.enb),v(en),v(vddc),v(vddc)) * late)
@@ -157,7 +185,18 @@ let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xpip_v)
 let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xpin_v)
 let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xpqp_v)
 let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xpqn_v)
-let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xprep_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnip1_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnip2_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnwip_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnin1_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnin2_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnwin_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnqp1_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnqp2_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnwqp_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnqn1_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnqn2_v)
+let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xsnwqn_v)
 let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xhvpull_v)
 let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xenn_v)
 let restart_high_worst_v = emax(restart_high_worst_v, restart_lv_xenp_v)
@@ -228,26 +267,60 @@ let high_node = emax(emax(v(xcasc.nip), v(xcasc.nin)), emax(v(xcasc.nqp), v(xcas
 meas tran high_node_restart find high_node at=$&t_on
 let restart_low_node_v = high_node_restart - vddhv_level
 print restart_low_node_v
+let jn_ip = jmax(v(xcasc.pwip) - v(xcasc.nip), v(xcasc.pwip) - v(vddhv))
+let jn_in = jmax(v(xcasc.pwin) - v(xcasc.nin), v(xcasc.pwin) - v(vddhv))
+let jn_qp = jmax(v(xcasc.pwqp) - v(xcasc.nqp), v(xcasc.pwqp) - v(vddhv))
+let jn_qn = jmax(v(xcasc.pwqn) - v(xcasc.nqn), v(xcasc.pwqn) - v(vddhv))
+let jp_top = jmax(jmax(v(xcasc.nip), v(xcasc.nin)), jmax(v(xcasc.nqp), v(xcasc.nqn)))
+let j_transfer = jmax(jp_top, v(xcasc.vpump)) - v(xcasc.nwt)
+let j_prep = jmax(v(vddhv), v(xcasc.vpump)) - v(xcasc.nwprep)
+let j_rails = jmax(jmax(jmax(v(xcasc.prep), v(xcasc.bd)), jmax(v(xcasc.sd), v(casc))) - v(xcasc.vpump), v(xcasc.g) - v(vddhv))
+let j_charging = jmax(jmax(jn_ip, jn_in), jmax(jn_qp, jn_qn))
+let j_all = jmax(jmax(j_charging, j_transfer), jmax(j_prep, j_rails))
+let restart_junction_v = jmax(vecmax(j_all * late), tran1.restart_junction_v)
+print restart_junction_v
 
 * worst of both restarts
-let restart_lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(vddhv)) * late)
+let restart_lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(xcasc.pwip)) * late)
 let restart_lv_xnip_v = emax(restart_lv_xnip_v, tran1.restart_lv_xnip_v)
-let restart_lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(vddhv)) * late)
+let restart_lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(xcasc.pwin)) * late)
 let restart_lv_xnin_v = emax(restart_lv_xnin_v, tran1.restart_lv_xnin_v)
-let restart_lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(vddhv)) * late)
+let restart_lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(xcasc.pwqp)) * late)
 let restart_lv_xnqp_v = emax(restart_lv_xnqp_v, tran1.restart_lv_xnqp_v)
-let restart_lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(vddhv)) * late)
+let restart_lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(xcasc.pwqn)) * late)
 let restart_lv_xnqn_v = emax(restart_lv_xnqn_v, tran1.restart_lv_xnqn_v)
-let restart_lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.vpump)) * late)
+let restart_lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.nwt)) * late)
 let restart_lv_xpip_v = emax(restart_lv_xpip_v, tran1.restart_lv_xpip_v)
-let restart_lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.vpump)) * late)
+let restart_lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.nwt)) * late)
 let restart_lv_xpin_v = emax(restart_lv_xpin_v, tran1.restart_lv_xpin_v)
-let restart_lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.vpump)) * late)
+let restart_lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.nwt)) * late)
 let restart_lv_xpqp_v = emax(restart_lv_xpqp_v, tran1.restart_lv_xpqp_v)
-let restart_lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.vpump)) * late)
+let restart_lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.nwt)) * late)
 let restart_lv_xpqn_v = emax(restart_lv_xpqn_v, tran1.restart_lv_xpqn_v)
-let restart_lv_xprep_v = vecmax(spread(v(vddhv),v(vddhv),v(xcasc.vpump),v(vddhv)) * late)
-let restart_lv_xprep_v = emax(restart_lv_xprep_v, tran1.restart_lv_xprep_v)
+let restart_lv_xsnip1_v = vecmax(spread(v(xcasc.pwip),v(xcasc.nin),v(xcasc.nip),v(xcasc.pwip)) * late)
+let restart_lv_xsnip2_v = vecmax(spread(v(xcasc.pwip),v(xcasc.nip),v(vddhv),v(xcasc.pwip)) * late)
+let restart_lv_xsnwip_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nin),v(xcasc.nip),v(xcasc.nwt)) * late)
+let restart_lv_xsnin1_v = vecmax(spread(v(xcasc.pwin),v(xcasc.nip),v(xcasc.nin),v(xcasc.pwin)) * late)
+let restart_lv_xsnin2_v = vecmax(spread(v(xcasc.pwin),v(xcasc.nin),v(vddhv),v(xcasc.pwin)) * late)
+let restart_lv_xsnwin_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nip),v(xcasc.nin),v(xcasc.nwt)) * late)
+let restart_lv_xsnqp1_v = vecmax(spread(v(xcasc.pwqp),v(xcasc.nqn),v(xcasc.nqp),v(xcasc.pwqp)) * late)
+let restart_lv_xsnqp2_v = vecmax(spread(v(xcasc.pwqp),v(xcasc.nqp),v(vddhv),v(xcasc.pwqp)) * late)
+let restart_lv_xsnwqp_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nqn),v(xcasc.nqp),v(xcasc.nwt)) * late)
+let restart_lv_xsnqn1_v = vecmax(spread(v(xcasc.pwqn),v(xcasc.nqp),v(xcasc.nqn),v(xcasc.pwqn)) * late)
+let restart_lv_xsnqn2_v = vecmax(spread(v(xcasc.pwqn),v(xcasc.nqn),v(vddhv),v(xcasc.pwqn)) * late)
+let restart_lv_xsnwqn_v = vecmax(spread(v(xcasc.nwt),v(xcasc.nqp),v(xcasc.nqn),v(xcasc.nwt)) * late)
+let restart_lv_xsnip1_v = emax(restart_lv_xsnip1_v, tran1.restart_lv_xsnip1_v)
+let restart_lv_xsnip2_v = emax(restart_lv_xsnip2_v, tran1.restart_lv_xsnip2_v)
+let restart_lv_xsnwip_v = emax(restart_lv_xsnwip_v, tran1.restart_lv_xsnwip_v)
+let restart_lv_xsnin1_v = emax(restart_lv_xsnin1_v, tran1.restart_lv_xsnin1_v)
+let restart_lv_xsnin2_v = emax(restart_lv_xsnin2_v, tran1.restart_lv_xsnin2_v)
+let restart_lv_xsnwin_v = emax(restart_lv_xsnwin_v, tran1.restart_lv_xsnwin_v)
+let restart_lv_xsnqp1_v = emax(restart_lv_xsnqp1_v, tran1.restart_lv_xsnqp1_v)
+let restart_lv_xsnqp2_v = emax(restart_lv_xsnqp2_v, tran1.restart_lv_xsnqp2_v)
+let restart_lv_xsnwqp_v = emax(restart_lv_xsnwqp_v, tran1.restart_lv_xsnwqp_v)
+let restart_lv_xsnqn1_v = emax(restart_lv_xsnqn1_v, tran1.restart_lv_xsnqn1_v)
+let restart_lv_xsnqn2_v = emax(restart_lv_xsnqn2_v, tran1.restart_lv_xsnqn2_v)
+let restart_lv_xsnwqn_v = emax(restart_lv_xsnwqn_v, tran1.restart_lv_xsnwqn_v)
 let restart_lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)) * late)
 let restart_lv_xhvpull_v = emax(restart_lv_xhvpull_v, tran1.restart_lv_xhvpull_v)
 let restart_lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0) * late)
@@ -369,7 +442,18 @@ let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xpip_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xpin_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xpqp_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xpqn_v)
-let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xprep_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnip1_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnip2_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnwip_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnin1_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnin2_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnwin_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnqp1_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnqp2_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnwqp_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnqn1_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnqn2_v)
+let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xsnwqn_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xhvpull_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xenn_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xenp_v)
@@ -426,7 +510,7 @@ let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xckqn_xd1n_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xckqn_xd1p_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xckqn_xd2n_v)
 let restart_lv_worst_v = emax(restart_lv_worst_v, restart_lv_xckqn_xd2p_v)
-print restart_lv_xnip_v restart_lv_xnin_v restart_lv_xnqp_v restart_lv_xnqn_v restart_lv_xpip_v restart_lv_xpin_v restart_lv_xpqp_v restart_lv_xpqn_v restart_lv_xprep_v restart_lv_xhvpull_v restart_lv_xenn_v restart_lv_xenp_v restart_lv_xrna_v restart_lv_xrnb_v restart_lv_xrpa_v restart_lv_xrpb_v restart_lv_xstn_v restart_lv_xstp_v restart_lv_xref_v restart_lv_xrefn_v restart_lv_xnd_v restart_lv_xnsink_v restart_lv_xnboost_v restart_lv_xfol_v restart_lv_xshift_v restart_lv_xckip_xinn_v restart_lv_xckip_xinp_v restart_lv_xckip_xnan_v restart_lv_xckip_xnbn_v restart_lv_xckip_xnap_v restart_lv_xckip_xnbp_v restart_lv_xckip_xd1n_v restart_lv_xckip_xd1p_v restart_lv_xckip_xd2n_v restart_lv_xckip_xd2p_v restart_lv_xckin_xinn_v restart_lv_xckin_xinp_v restart_lv_xckin_xnan_v restart_lv_xckin_xnbn_v restart_lv_xckin_xnap_v restart_lv_xckin_xnbp_v restart_lv_xckin_xd1n_v restart_lv_xckin_xd1p_v restart_lv_xckin_xd2n_v restart_lv_xckin_xd2p_v restart_lv_xckqp_xinn_v restart_lv_xckqp_xinp_v restart_lv_xckqp_xnan_v restart_lv_xckqp_xnbn_v restart_lv_xckqp_xnap_v restart_lv_xckqp_xnbp_v restart_lv_xckqp_xd1n_v restart_lv_xckqp_xd1p_v restart_lv_xckqp_xd2n_v restart_lv_xckqp_xd2p_v restart_lv_xckqn_xinn_v restart_lv_xckqn_xinp_v restart_lv_xckqn_xnan_v restart_lv_xckqn_xnbn_v restart_lv_xckqn_xnap_v restart_lv_xckqn_xnbp_v restart_lv_xckqn_xd1n_v restart_lv_xckqn_xd1p_v restart_lv_xckqn_xd2n_v restart_lv_xckqn_xd2p_v
+print restart_lv_xnip_v restart_lv_xnin_v restart_lv_xnqp_v restart_lv_xnqn_v restart_lv_xpip_v restart_lv_xpin_v restart_lv_xpqp_v restart_lv_xpqn_v restart_lv_xsnip1_v restart_lv_xsnip2_v restart_lv_xsnwip_v restart_lv_xsnin1_v restart_lv_xsnin2_v restart_lv_xsnwin_v restart_lv_xsnqp1_v restart_lv_xsnqp2_v restart_lv_xsnwqp_v restart_lv_xsnqn1_v restart_lv_xsnqn2_v restart_lv_xsnwqn_v restart_lv_xhvpull_v restart_lv_xenn_v restart_lv_xenp_v restart_lv_xrna_v restart_lv_xrnb_v restart_lv_xrpa_v restart_lv_xrpb_v restart_lv_xstn_v restart_lv_xstp_v restart_lv_xref_v restart_lv_xrefn_v restart_lv_xnd_v restart_lv_xnsink_v restart_lv_xnboost_v restart_lv_xfol_v restart_lv_xshift_v restart_lv_xckip_xinn_v restart_lv_xckip_xinp_v restart_lv_xckip_xnan_v restart_lv_xckip_xnbn_v restart_lv_xckip_xnap_v restart_lv_xckip_xnbp_v restart_lv_xckip_xd1n_v restart_lv_xckip_xd1p_v restart_lv_xckip_xd2n_v restart_lv_xckip_xd2p_v restart_lv_xckin_xinn_v restart_lv_xckin_xinp_v restart_lv_xckin_xnan_v restart_lv_xckin_xnbn_v restart_lv_xckin_xnap_v restart_lv_xckin_xnbp_v restart_lv_xckin_xd1n_v restart_lv_xckin_xd1p_v restart_lv_xckin_xd2n_v restart_lv_xckin_xd2p_v restart_lv_xckqp_xinn_v restart_lv_xckqp_xinp_v restart_lv_xckqp_xnan_v restart_lv_xckqp_xnbn_v restart_lv_xckqp_xnap_v restart_lv_xckqp_xnbp_v restart_lv_xckqp_xd1n_v restart_lv_xckqp_xd1p_v restart_lv_xckqp_xd2n_v restart_lv_xckqp_xd2p_v restart_lv_xckqn_xinn_v restart_lv_xckqn_xinp_v restart_lv_xckqn_xnan_v restart_lv_xckqn_xnbn_v restart_lv_xckqn_xnap_v restart_lv_xckqn_xnbp_v restart_lv_xckqn_xd1n_v restart_lv_xckqn_xd1p_v restart_lv_xckqn_xd2n_v restart_lv_xckqn_xd2p_v
 print restart_lv_worst_v
 .endc
 .end

@@ -5,8 +5,8 @@ Cascode gate pump start with the LO, from the settled bias
 
 * The bias has settled and the LO is stopped at the operating point, as at
 * the end of every start-up case, and the LO starts through its sources'
-* delay. 300 ns of LO cover the slowest start seen (about 160 ns at slow).
-.param t_lo=10n tlo=0.5n t_end=310n
+* delay. 700 ns of LO cover the slowest start seen (about 390 ns at slow).
+.param t_lo=10n tlo=0.5n t_end=710n
 
 * supplies and enable
 vvdd vdd_source 0 {vdd}
@@ -40,7 +40,7 @@ xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400
 
 .control
 set num_threads=1
-save vcasc vivcm#branch vicasc#branch
+save vcasc vddhv vivcm#branch vicasc#branch xcasc.pwip xcasc.pwin xcasc.pwqp xcasc.pwqn xcasc.nwt xcasc.nip xcasc.nin xcasc.nqp xcasc.nqn xcasc.nwprep xcasc.prep xcasc.bd xcasc.sd xcasc.g xcasc.vpump
 run
 
 * the bias must be up before the LO starts at t_lo
@@ -52,9 +52,6 @@ let ivcm_ua = 1e6 * vivcm#branch[k_lo]
 let icasc_ua = 1e6 * vicasc#branch[k_lo]
 let vcasc_unpumped = v(vcasc)[k_lo]
 print ivcm_ua icasc_ua vcasc_unpumped
-if (ivcm_ua lt 20) | (ivcm_ua gt 200) | (icasc_ua lt 5)
-  echo "pump_bias_dead = 1"
-end
 
 * first sample after the LO starts from which vcasc stays within 10 mV of
 * its final value
@@ -63,7 +60,56 @@ let last = length(time) - 1
 let vcasc_end = vc[last]
 let away = (abs(vc - vcasc_end) gt 0.01) * (time ge lo_start)
 let k = vecmax(index * away)
-let pump_ns = 1e9 * (time[k] - lo_start)
-print vcasc_end pump_ns
+let settle_ns = 1e9 * (time[k] - lo_start)
+
+* running level: still over the last 50 ns, with the stack feed in control
+* and its headroom under vpump, and vpump lifted well above vddhv. A dead or
+* stalled pump leaves vpump near vddhv, under the stack's level at slow and
+* within 0.1 V of it at fast.
+* The drift compares 10 ns means, because vcasc carries a few mV of ripple
+* at twice the LO.
+let t_end_run = time[last]
+let t_a = t_end_run - 50e-9
+let t_b = t_end_run - 40e-9
+let t_c = t_end_run - 10e-9
+meas tran vcasc_early avg v(vcasc) from=$&t_a to=$&t_b
+meas tran vcasc_late avg v(vcasc) from=$&t_c to=$&t_end_run
+let drift_mv = 1e3 * abs(vcasc_late - vcasc_early)
+let tail = time ge (t_end_run - 2e-9)
+let vpump_end = vecmin(v(xcasc.vpump) * tail + 100 * (1 - tail))
+let feed_headroom_v = vpump_end - vcasc_late
+let vpump_lift_v = vpump_end - v(vddhv)[last]
+let pump_ns = settle_ns
+if (drift_mv gt 2) | (feed_headroom_v lt 0.3) | (vpump_lift_v lt 0.5) | (ivcm_ua lt 20) | (ivcm_ua gt 200) | (icasc_ua lt 5)
+  let pump_ns = 1e6
+end
+print vcasc_end vpump_end vpump_lift_v feed_headroom_v drift_mv settle_ns pump_ns
+
+* forward bias of the pump's junctions: the switches' n+ into their p-wells
+* and the p-wells into vddhv's isolating n-well, the transfer switches' p+
+* into their shared n-well, xprep's p+ into its well, and the devices whose
+* n-well is vpump or vddhv
+define jmax(a, b) (a + b + abs(a - b)) / 2
+let jn_ip = jmax(v(xcasc.pwip) - v(xcasc.nip), v(xcasc.pwip) - v(vddhv))
+let jn_in = jmax(v(xcasc.pwin) - v(xcasc.nin), v(xcasc.pwin) - v(vddhv))
+let jn_qp = jmax(v(xcasc.pwqp) - v(xcasc.nqp), v(xcasc.pwqp) - v(vddhv))
+let jn_qn = jmax(v(xcasc.pwqn) - v(xcasc.nqn), v(xcasc.pwqn) - v(vddhv))
+let jp_top = jmax(jmax(v(xcasc.nip), v(xcasc.nin)), jmax(v(xcasc.nqp), v(xcasc.nqn)))
+let j_transfer = jmax(jp_top, v(xcasc.vpump)) - v(xcasc.nwt)
+let j_prep = jmax(v(vddhv), v(xcasc.vpump)) - v(xcasc.nwprep)
+let j_rails = jmax(jmax(jmax(v(xcasc.prep), v(xcasc.bd)), jmax(v(xcasc.sd), v(vcasc))) - v(xcasc.vpump), v(xcasc.g) - v(vddhv))
+let j_charging = jmax(jmax(jn_ip, jn_in), jmax(jn_qp, jn_qn))
+let j_all = jmax(jmax(j_charging, j_transfer), jmax(j_prep, j_rails))
+let junction_charging_v = vecmax(j_charging)
+let junction_transfer_v = vecmax(j_transfer)
+let junction_prep_v = vecmax(j_prep)
+let junction_rails_v = vecmax(j_rails)
+let junction_v = vecmax(j_all)
+print junction_charging_v junction_transfer_v junction_prep_v junction_rails_v junction_v
+
+* after the first LO period, once every flying node has seen an edge
+let after_first = time gt (lo_start + 2e-9)
+let junction_running_v = vecmax(j_all * after_first - 10 * (1 - after_first))
+print junction_running_v
 .endc
 .end

@@ -9,6 +9,10 @@ Bias start-up from supply ramps and from en
 * because in every case here it started only after the bias had settled.
 .param t_vdd=10n t_hv=20n t_ramp=10n t_off=1 t_on=2 t_edge=1n
 
+* The isolated p-wells' junction model stalls the 1 ms ramps at slow with
+* the default tolerance.
+.option reltol=1e-4
+
 * supplies and enable
 vvdd vdd_source 0 pwl(0 0 {t_vdd} 0 {t_vdd+t_ramp} {vdd})
 rvdd vdd_source vdd 1
@@ -35,8 +39,10 @@ xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400
 
 .control
 set num_threads=1
-save vcasc vcm vivcm#branch vicasc#branch
+define jmax(a, b) (a + b + abs(a - b)) / 2
+save vcasc vcm vddhv vivcm#branch vicasc#branch xcasc.pwip xcasc.pwin xcasc.pwqp xcasc.pwqn xcasc.nwt xcasc.nip xcasc.nin xcasc.nqp xcasc.nqn xcasc.nwprep xcasc.prep xcasc.bd xcasc.sd xcasc.g xcasc.vpump
 set worst = 0
+set worst_junction = -1
 
 foreach case 1 2 3 4 5
   if $case = 1
@@ -121,6 +127,26 @@ foreach case 1 2 3 4 5
   let worst = worst + (settle_ns gt worst) * (settle_ns - worst)
   set worst = "$&worst"
 
+  * forward bias of the pump's junctions: the switches' n+ into their p-wells
+  * and the p-wells into vddhv's isolating n-well, the transfer switches' p+
+  * into their shared n-well, xprep's p+ into its well, and the devices whose
+  * n-well is vpump or vddhv
+  let jn_ip = jmax(v(xcasc.pwip) - v(xcasc.nip), v(xcasc.pwip) - v(vddhv))
+  let jn_in = jmax(v(xcasc.pwin) - v(xcasc.nin), v(xcasc.pwin) - v(vddhv))
+  let jn_qp = jmax(v(xcasc.pwqp) - v(xcasc.nqp), v(xcasc.pwqp) - v(vddhv))
+  let jn_qn = jmax(v(xcasc.pwqn) - v(xcasc.nqn), v(xcasc.pwqn) - v(vddhv))
+  let jp_top = jmax(jmax(v(xcasc.nip), v(xcasc.nin)), jmax(v(xcasc.nqp), v(xcasc.nqn)))
+  let j_transfer = jmax(jp_top, v(xcasc.vpump)) - v(xcasc.nwt)
+  let j_prep = jmax(v(vddhv), v(xcasc.vpump)) - v(xcasc.nwprep)
+  let j_rails = jmax(jmax(jmax(v(xcasc.prep), v(xcasc.bd)), jmax(v(xcasc.sd), v(vcasc))) - v(xcasc.vpump), v(xcasc.g) - v(vddhv))
+  let j_charging = jmax(jmax(jn_ip, jn_in), jmax(jn_qp, jn_qn))
+  let j_all = jmax(jmax(j_charging, j_transfer), jmax(j_prep, j_rails))
+  let junction_case = vecmax(j_all)
+  echo "junction_{$name}_v = $&junction_case"
+  let worst_junction = $worst_junction
+  let worst_junction = jmax(worst_junction, junction_case)
+  set worst_junction = "$&worst_junction"
+
   * final values after the first case
   if $case = 1
     let ivcm_ua = 1e6 * iv_end
@@ -132,5 +158,6 @@ foreach case 1 2 3 4 5
 end
 
 echo "start_ns = $worst"
+echo "junction_v = $worst_junction"
 .endc
 .end

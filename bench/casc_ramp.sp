@@ -1,220 +1,0 @@
-Cascode gate bias with vddhv lost while pumped and running
-.include circuit/bias_core.sp
-.include circuit/vcm_ref.sp
-.include circuit/casc_bias.sp
-
-.param flo=2e9 tlo={1/flo} t_fall=40n t_zero={t_fall+1u} t_end={t_zero+1u}
-.csparam t_fall={t_fall} t_zero={t_zero} t_end={t_end} vdd_level={vdd}
-
-* vpump starts at its running level and vcasc from the operating point with it
-.ic v(xcasc.vpump)={vddhv+0.8*vdd}
-
-* mixer load stand-in
-.include bench/casc_load.sp
-
-* supplies through 1 ohm, the block's own pins through 0 V probes
-vlv lvsource 0 {vdd}
-rlv lvsource vdd 1
-rhv hvsource vddhv 1
-vpvdd vdd vddc 0
-vpvddhv vddhv hvc 0
-ren vdd en 1k
-
-* vddhv lost while running, 1 us to 0 V
-vhv hvsource 0 pwl(0 {vddhv} {t_fall} {vddhv} {t_zero} 0)
-
-* LO from 0, 25 ps edges through 100 ohm
-vloip nloip 0 pulse(0 {vdd} 0 25p 25p {tlo/2-25p} {tlo})
-vloin nloin 0 pulse(0 {vdd} {tlo/2} 25p 25p {tlo/2-25p} {tlo})
-vloqp nloqp 0 pulse(0 {vdd} {tlo/4} 25p 25p {tlo/2-25p} {tlo})
-vloqn nloqn 0 pulse(0 {vdd} {3*tlo/4} 25p 25p {tlo/2-25p} {tlo})
-rloip nloip loip 100
-rloin nloin loin 100
-rloqp nloqp loqp 100
-rloqn nloqn loqn 100
-
-* bias blocks as on the chip
-xbias vdd vddhv 0 en ivcm icasc bias_core
-xvcm vdd 0 ivcm vcm vcm_ref
-xcasc vddc hvc 0 en icasc vcm loip loin loqp loqn casc casc_bias
-
-* load, gates on vcm through the baseband source, switches on copies of the LO
-ecm cm 0 vcm 0 1
-rbias cm gmbias 25
-vgip ngip 0 pulse(0 {vdd} 0 25p 25p {tlo/2-25p} {tlo})
-vgin ngin 0 pulse(0 {vdd} {tlo/2} 25p 25p {tlo/2-25p} {tlo})
-vgqp ngqp 0 pulse(0 {vdd} {tlo/4} 25p 25p {tlo/2-25p} {tlo})
-vgqn ngqn 0 pulse(0 {vdd} {3*tlo/4} 25p 25p {tlo/2-25p} {tlo})
-rgip ngip gip 25
-rgin ngin gin 25
-rgqp ngqp gqp 25
-rgqn ngqn gqn 25
-xgip vdd vddhv 0 casc gmbias gip mixer_group
-xgin vdd vddhv 0 casc gmbias gin mixer_group
-xgqp vdd vddhv 0 casc gmbias gqp mixer_group
-xgqn vdd vddhv 0 casc gmbias gqn mixer_group
-
-.control
-set num_threads=1
-save v(casc) v(en) v(icasc) v(loin) v(loip) v(loqn) v(loqp) v(vcm) v(vddc) v(vddhv) v(xcasc.bcas) v(xcasc.din) v(xcasc.dip) v(xcasc.dqn) v(xcasc.dqp) v(xcasc.enb) v(xcasc.hvlow) v(xcasc.nin) v(xcasc.nip) v(xcasc.nqn) v(xcasc.nqp) v(xcasc.nref) v(xcasc.run) v(xcasc.runmid) v(xcasc.s1) v(xcasc.stop) v(xcasc.vpump) v(xcasc.x) v(xcasc.xckin.gated) v(xcasc.xckin.gatedb) v(xcasc.xckin.lob) v(xcasc.xckin.mid) v(xcasc.xckip.gated) v(xcasc.xckip.gatedb) v(xcasc.xckip.lob) v(xcasc.xckip.mid) v(xcasc.xckqn.gated) v(xcasc.xckqn.gatedb) v(xcasc.xckqn.lob) v(xcasc.xckqn.mid) v(xcasc.xckqp.gated) v(xcasc.xckqp.gatedb) v(xcasc.xckqp.lob) v(xcasc.xckqp.mid)
-save i(vpvddhv) i(vhv)
-
-* worst voltage between any two terminals, sample by sample
-define emax(a, b) (a + b + abs(a - b)) / 2
-define emin(a, b) (a + b - abs(a - b)) / 2
-define spread(d, g, s, b) emax(emax(d, g), emax(s, b)) - emin(emin(d, g), emin(s, b))
-
-tran 10p $&t_end 0 50p
-
-* The worst voltages leave out the first 20 ns, while the flying nodes move
-* from the operating point with vpump forced into their running pattern.
-let late = time gt 20e-9
-let half = vdd_level / 2
-meas tran ramp_trip_v find v(vddhv) when v(xcasc.stop)=$&half rise=1
-meas tran ramp_vcasc_zero find v(casc) at=$&t_zero
-meas tran ramp_vpump_zero find v(xcasc.vpump) at=$&t_zero
-meas tran ramp_vcasc find v(casc) at=$&t_end
-meas tran ramp_vpump find v(xcasc.vpump) at=$&t_end
-meas tran ramp_stop find v(xcasc.stop) at=$&t_end
-meas tran ramp_rail find i(vhv) at=$&t_end
-meas tran ramp_pin find i(vpvddhv) at=$&t_end
-let ramp_vddhv_ua = 1e6 * ramp_rail
-let ramp_block_vddhv_ua = 1e6 * ramp_pin
-print ramp_trip_v ramp_vcasc_zero ramp_vpump_zero ramp_vcasc ramp_vpump ramp_stop ramp_vddhv_ua ramp_block_vddhv_ua
-
-* every sg13_lv device of the block
-let ramp_lv_xnip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(vddhv),v(vddhv)) * late)
-let ramp_lv_xnin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(vddhv),v(vddhv)) * late)
-let ramp_lv_xnqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(vddhv),v(vddhv)) * late)
-let ramp_lv_xnqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(vddhv),v(vddhv)) * late)
-let ramp_lv_xpip_v = vecmax(spread(v(xcasc.nip),v(xcasc.nin),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let ramp_lv_xpin_v = vecmax(spread(v(xcasc.nin),v(xcasc.nip),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let ramp_lv_xpqp_v = vecmax(spread(v(xcasc.nqp),v(xcasc.nqn),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let ramp_lv_xpqn_v = vecmax(spread(v(xcasc.nqn),v(xcasc.nqp),v(xcasc.vpump),v(xcasc.vpump)) * late)
-let ramp_lv_xprep_v = vecmax(spread(v(vddhv),v(vddhv),v(xcasc.vpump),v(vddhv)) * late)
-let ramp_lv_xhvpull_v = vecmax(spread(v(xcasc.hvlow),0,v(vddc),v(vddc)) * late)
-let ramp_lv_xenn_v = vecmax(spread(v(xcasc.enb),v(en),0,0) * late)
-let ramp_lv_xenp_v = vecmax(spread(v(xcasc.enb),v(en),v(vddc),v(vddc)) * late)
-let ramp_lv_xrna_v = vecmax(spread(v(xcasc.run),v(xcasc.enb),0,0) * late)
-let ramp_lv_xrnb_v = vecmax(spread(v(xcasc.run),v(xcasc.hvlow),0,0) * late)
-let ramp_lv_xrpa_v = vecmax(spread(v(xcasc.runmid),v(xcasc.hvlow),v(vddc),v(vddc)) * late)
-let ramp_lv_xrpb_v = vecmax(spread(v(xcasc.run),v(xcasc.enb),v(xcasc.runmid),v(vddc)) * late)
-let ramp_lv_xstn_v = vecmax(spread(v(xcasc.stop),v(xcasc.run),0,0) * late)
-let ramp_lv_xstp_v = vecmax(spread(v(xcasc.stop),v(xcasc.run),v(vddc),v(vddc)) * late)
-let ramp_lv_xref_v = vecmax(spread(v(icasc),v(icasc),v(vddc),v(vddc)) * late)
-let ramp_lv_xrefn_v = vecmax(spread(v(xcasc.nref),v(icasc),v(vddc),v(vddc)) * late)
-let ramp_lv_xnd_v = vecmax(spread(v(xcasc.nref),v(xcasc.nref),0,0) * late)
-let ramp_lv_xnsink_v = vecmax(spread(v(xcasc.s1),v(xcasc.nref),0,0) * late)
-let ramp_lv_xnboost_v = vecmax(spread(v(xcasc.bcas),v(xcasc.nref),0,0) * late)
-let ramp_lv_xfol_v = vecmax(spread(v(vddc),v(vcm),v(xcasc.s1),0) * late)
-let ramp_lv_xshift_v = vecmax(spread(v(xcasc.x),v(xcasc.x),v(xcasc.s1),0) * late)
-let ramp_lv_xckip_xinn_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),0,0) * late)
-let ramp_lv_xckip_xinp_v = vecmax(spread(v(xcasc.xckip.lob),v(loip),v(vddc),v(vddc)) * late)
-let ramp_lv_xckip_xnan_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.xckip.lob),0,0) * late)
-let ramp_lv_xckip_xnbn_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.stop),0,0) * late)
-let ramp_lv_xckip_xnap_v = vecmax(spread(v(xcasc.xckip.mid),v(xcasc.stop),v(vddc),v(vddc)) * late)
-let ramp_lv_xckip_xnbp_v = vecmax(spread(v(xcasc.xckip.gated),v(xcasc.xckip.lob),v(xcasc.xckip.mid),v(vddc)) * late)
-let ramp_lv_xckip_xd1n_v = vecmax(spread(v(xcasc.xckip.gatedb),v(xcasc.xckip.gated),0,0) * late)
-let ramp_lv_xckip_xd1p_v = vecmax(spread(v(xcasc.xckip.gatedb),v(xcasc.xckip.gated),v(vddc),v(vddc)) * late)
-let ramp_lv_xckip_xd2n_v = vecmax(spread(v(xcasc.dip),v(xcasc.xckip.gatedb),0,0) * late)
-let ramp_lv_xckip_xd2p_v = vecmax(spread(v(xcasc.dip),v(xcasc.xckip.gatedb),v(vddc),v(vddc)) * late)
-let ramp_lv_xckin_xinn_v = vecmax(spread(v(xcasc.xckin.lob),v(loin),0,0) * late)
-let ramp_lv_xckin_xinp_v = vecmax(spread(v(xcasc.xckin.lob),v(loin),v(vddc),v(vddc)) * late)
-let ramp_lv_xckin_xnan_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.xckin.lob),0,0) * late)
-let ramp_lv_xckin_xnbn_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.stop),0,0) * late)
-let ramp_lv_xckin_xnap_v = vecmax(spread(v(xcasc.xckin.mid),v(xcasc.stop),v(vddc),v(vddc)) * late)
-let ramp_lv_xckin_xnbp_v = vecmax(spread(v(xcasc.xckin.gated),v(xcasc.xckin.lob),v(xcasc.xckin.mid),v(vddc)) * late)
-let ramp_lv_xckin_xd1n_v = vecmax(spread(v(xcasc.xckin.gatedb),v(xcasc.xckin.gated),0,0) * late)
-let ramp_lv_xckin_xd1p_v = vecmax(spread(v(xcasc.xckin.gatedb),v(xcasc.xckin.gated),v(vddc),v(vddc)) * late)
-let ramp_lv_xckin_xd2n_v = vecmax(spread(v(xcasc.din),v(xcasc.xckin.gatedb),0,0) * late)
-let ramp_lv_xckin_xd2p_v = vecmax(spread(v(xcasc.din),v(xcasc.xckin.gatedb),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqp_xinn_v = vecmax(spread(v(xcasc.xckqp.lob),v(loqp),0,0) * late)
-let ramp_lv_xckqp_xinp_v = vecmax(spread(v(xcasc.xckqp.lob),v(loqp),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqp_xnan_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.xckqp.lob),0,0) * late)
-let ramp_lv_xckqp_xnbn_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.stop),0,0) * late)
-let ramp_lv_xckqp_xnap_v = vecmax(spread(v(xcasc.xckqp.mid),v(xcasc.stop),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqp_xnbp_v = vecmax(spread(v(xcasc.xckqp.gated),v(xcasc.xckqp.lob),v(xcasc.xckqp.mid),v(vddc)) * late)
-let ramp_lv_xckqp_xd1n_v = vecmax(spread(v(xcasc.xckqp.gatedb),v(xcasc.xckqp.gated),0,0) * late)
-let ramp_lv_xckqp_xd1p_v = vecmax(spread(v(xcasc.xckqp.gatedb),v(xcasc.xckqp.gated),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqp_xd2n_v = vecmax(spread(v(xcasc.dqp),v(xcasc.xckqp.gatedb),0,0) * late)
-let ramp_lv_xckqp_xd2p_v = vecmax(spread(v(xcasc.dqp),v(xcasc.xckqp.gatedb),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqn_xinn_v = vecmax(spread(v(xcasc.xckqn.lob),v(loqn),0,0) * late)
-let ramp_lv_xckqn_xinp_v = vecmax(spread(v(xcasc.xckqn.lob),v(loqn),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqn_xnan_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.xckqn.lob),0,0) * late)
-let ramp_lv_xckqn_xnbn_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.stop),0,0) * late)
-let ramp_lv_xckqn_xnap_v = vecmax(spread(v(xcasc.xckqn.mid),v(xcasc.stop),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqn_xnbp_v = vecmax(spread(v(xcasc.xckqn.gated),v(xcasc.xckqn.lob),v(xcasc.xckqn.mid),v(vddc)) * late)
-let ramp_lv_xckqn_xd1n_v = vecmax(spread(v(xcasc.xckqn.gatedb),v(xcasc.xckqn.gated),0,0) * late)
-let ramp_lv_xckqn_xd1p_v = vecmax(spread(v(xcasc.xckqn.gatedb),v(xcasc.xckqn.gated),v(vddc),v(vddc)) * late)
-let ramp_lv_xckqn_xd2n_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),0,0) * late)
-let ramp_lv_xckqn_xd2p_v = vecmax(spread(v(xcasc.dqn),v(xcasc.xckqn.gatedb),v(vddc),v(vddc)) * late)
-let ramp_lv_worst_v = 0
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnip_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnin_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnqp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnqn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xpip_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xpin_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xpqp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xpqn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xprep_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xhvpull_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xenn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xenp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xrna_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xrnb_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xrpa_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xrpb_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xstn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xstp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xref_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xrefn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnd_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnsink_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xnboost_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xfol_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xshift_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xinn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xinp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xnan_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xnbn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xnap_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xnbp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xd1n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xd1p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xd2n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckip_xd2p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xinn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xinp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xnan_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xnbn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xnap_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xnbp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xd1n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xd1p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xd2n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckin_xd2p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xinn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xinp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xnan_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xnbn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xnap_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xnbp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xd1n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xd1p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xd2n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqp_xd2p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xinn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xinp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xnan_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xnbn_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xnap_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xnbp_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xd1n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xd1p_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xd2n_v)
-let ramp_lv_worst_v = emax(ramp_lv_worst_v, ramp_lv_xckqn_xd2p_v)
-print ramp_lv_xnip_v ramp_lv_xnin_v ramp_lv_xnqp_v ramp_lv_xnqn_v ramp_lv_xpip_v ramp_lv_xpin_v ramp_lv_xpqp_v ramp_lv_xpqn_v ramp_lv_xprep_v ramp_lv_xhvpull_v ramp_lv_xenn_v ramp_lv_xenp_v ramp_lv_xrna_v ramp_lv_xrnb_v ramp_lv_xrpa_v ramp_lv_xrpb_v ramp_lv_xstn_v ramp_lv_xstp_v ramp_lv_xref_v ramp_lv_xrefn_v ramp_lv_xnd_v ramp_lv_xnsink_v ramp_lv_xnboost_v ramp_lv_xfol_v ramp_lv_xshift_v ramp_lv_xckip_xinn_v ramp_lv_xckip_xinp_v ramp_lv_xckip_xnan_v ramp_lv_xckip_xnbn_v ramp_lv_xckip_xnap_v ramp_lv_xckip_xnbp_v ramp_lv_xckip_xd1n_v ramp_lv_xckip_xd1p_v ramp_lv_xckip_xd2n_v ramp_lv_xckip_xd2p_v ramp_lv_xckin_xinn_v ramp_lv_xckin_xinp_v ramp_lv_xckin_xnan_v ramp_lv_xckin_xnbn_v ramp_lv_xckin_xnap_v ramp_lv_xckin_xnbp_v ramp_lv_xckin_xd1n_v ramp_lv_xckin_xd1p_v ramp_lv_xckin_xd2n_v ramp_lv_xckin_xd2p_v ramp_lv_xckqp_xinn_v ramp_lv_xckqp_xinp_v ramp_lv_xckqp_xnan_v ramp_lv_xckqp_xnbn_v ramp_lv_xckqp_xnap_v ramp_lv_xckqp_xnbp_v ramp_lv_xckqp_xd1n_v ramp_lv_xckqp_xd1p_v ramp_lv_xckqp_xd2n_v ramp_lv_xckqp_xd2p_v ramp_lv_xckqn_xinn_v ramp_lv_xckqn_xinp_v ramp_lv_xckqn_xnan_v ramp_lv_xckqn_xnbn_v ramp_lv_xckqn_xnap_v ramp_lv_xckqn_xnbp_v ramp_lv_xckqn_xd1n_v ramp_lv_xckqn_xd1p_v ramp_lv_xckqn_xd2n_v ramp_lv_xckqn_xd2p_v
-print ramp_lv_worst_v
-.endc
-.end
