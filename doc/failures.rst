@@ -329,7 +329,59 @@ these trials, a cancellation of about two thirds would meet the range at tt
 for about 2 dB of output, which the slow corner cannot spare (-2.34 dBm
 against the -3 dBm that the design keeps), and the smallest cap_cmim (2 um
 square, about 6 fF) is larger than the 3 fF that one half-unit column would
-need. No drawn fix is built, and the rows stay open with the drawn figures.
+need. No drawn fix was built then, and the rows stayed open with the drawn
+figures.
+
+The fix went into the cascode's own metal. The kit's generator had covered
+every drain and source finger with via1 and Metal2 along its whole 12.5 um,
+with 0.63 um between neighbouring Metal2 fingers and 0.53 um between their
+Metal1. Four drawings were extracted and run through the gain bench
+at tt, slow and fast (`signoff sim signoff/upconverter.toml gain --corner
+tt,slow,fast --samples 0`, extracted core). The coupling is the worst
+capacitance a unit from an output line to a pair source in Magic's
+extraction, as `make coupling` prints it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Drawing
+     - Coupling (fF a unit)
+     - Range at tt, slow, fast (dB)
+     - usb_8 at tt, slow (dBm)
+   * - As released, via1 and Metal2 along every finger
+     - 10.1
+     - 19.09, 18.89, 19.22 (release run)
+     - -1.18, -2.35
+   * - Drain vias on the 30 % at the output end, source vias on the 30 % at
+       the far end
+     - 4.9
+     - 18.39, 18.28, 18.47 (step_4_8 6.26 dB at fast)
+     - -1.40, -2.33
+   * - The same with a Metal1 shield on vcasc over each gate, between the
+       stripes (tt only)
+     - 0.5
+     - 17.56
+     - -3.50
+   * - Vias as above, contacts over the middle 60 % of each finger
+     - 3.2
+     - 18.16, 18.07, 18.24
+     - -1.50, -2.35
+   * - Vias as above, contacts over the middle 45 % (built)
+     - 2.5
+     - 18.08, 17.99, 18.16 (steps 5.94 to 6.10 dB)
+     - -1.55, -2.36
+
+The shield removed the coupling but put 285 fF from each output line onto
+vcasc in place of 64 fF, which detuned the balun by 2 dB at every setting,
+and it overshot the range as the trial without the couplings had. With the
+vias at opposite ends the Metal1 on the contacts was left side by side, so
+the contacted share of the finger sets the coupling, and the range moves
+about 0.14 dB for each fF a unit. A zero coupling would leave the range
+near 17.7 dB (17.76 dB in the trial without the couplings above), so about 2.5 fF a unit centres it over the corners. The
+finger's far ends now reach their contacts through the silicided diffusion,
+3.4 um of it at most, which the kit's parasitic technology file puts at
+1 ohm a square; that is under 1 mV at the crest current of a cascode.
 
 HV charging switch too weak without body effect
 -----------------------------------------------

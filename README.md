@@ -112,7 +112,7 @@ draws and extracts mixer_path and runs the main job, the whole circuit's tone at
 
 is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block and loop benches). `make layout-png` redraws doc/layout.png. `make model-steps` runs the model bench at tt and holds its step from 2 to 4 units to the step bounds. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
 
-make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2700 of the 2743 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
+make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2393 of the 2436 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
 
 ## Layout
 
@@ -120,7 +120,9 @@ make extract runs Magic's extraction through `signoff extract` and then tcl/merg
 
 The I-path mixer_path is drawn by layout/mixer_path.tcl, a Magic script that places the kit's generated devices and draws every wire itself. The Q path is the same cell. Each unit is split into two half units, and the sixteen halves sit in one row in the order 4 4 2 4 4 2 1 0 0 1 2 4 4 2 4 4, so that segments 1, 1, 2 and 4 all have their centroid at the middle of the row. The unit segments sit in the middle, so that their buses stay short. Pair A lies below the output lines and pair B mirrors it above them. In pair B the two columns are swapped, so the devices that feed one output line face each other across it.
 
-A half unit is a column of devices at a 10 um pitch. From the output lines outward come the cascodes, the transconductors (4 fingers of 8 um), the rppd degeneration resistors (w 2 um, so two halves make the schematic's 4 um), the switch NMOS and, in an n-well along the edge, the switch PMOS. Every source and drain keeps its Metal2 finger and runs it into the channel between two device rows, where Metal3 buses join the halves of each segment node by node. Each bus spans only its own segment's slots, and the drive lines run on to the ports at the left end. With every bus across the whole row, a unit segment carried 40 to 70 % more capacitance a unit on its switched, degeneration and drain nets than segment 4; now they agree within about 20 %. Ground rails with substrate contacts run between the rows, within 20 um of every NMOS, and a Metal4 strap over the switch row carries the tail current along the row. Shorted dummies end each row, and the ports are labelled at the left end, where Metal2 straps join the two pairs' supplies and baseband lines.
+A half unit is a column of devices at a 10 um pitch. From the output lines outward come the cascodes, the transconductors (4 fingers of 8 um), the rppd degeneration resistors (w 2 um, so two halves make the schematic's 4 um), the switch NMOS and, in an n-well along the edge, the switch PMOS. Every source and drain of the transconductors and switches keeps its Metal2 finger and runs it into the channel between two device rows, where Metal3 buses join the halves of each segment node by node. Each bus spans only its own segment's slots, and the drive lines run on to the ports at the left end. With every bus across the whole row, a unit segment carried 40 to 70 % more capacitance a unit on its switched, degeneration and drain nets than segment 4; now they agree within about 20 %. Ground rails with substrate contacts run between the rows, within 20 um of every NMOS, and a Metal4 strap over the switch row carries the tail current along the row. Shorted dummies end each row, and the ports are labelled at the left end, where Metal2 straps join the two pairs' supplies and baseband lines.
+
+The cascodes are drawn differently, because their drain and source metal side by side coupled each output line to a pair source, and that charge, stored while a pair is off and returned when it switches on, made the output a unit grow with the number of units (10 fF a unit gave a gain range of 19.1 dB). Their drain vias cover only the 30 % of each finger at the output end and their source vias the 30 % at the far end, and the contacts cover the middle 45 % of each finger, which leaves 2.5 fF a unit of Metal1 side by side. `make coupling` prints that figure from Magic's extraction for every output line and pair source, and fails above 5 fF a unit.
 
 Magic writes rppd without the EXTBlock layer that the kit's rule decks need to see a resistor, so layout/extblock.tcl adds it to the GDS in the same make step.
 
@@ -131,22 +133,22 @@ signoff/mixer_path.toml checks the drawn cell with the kit's DRC deck, matches i
 | DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS | 64 devices and 15 ports match |
 | Area | 24164 um2, 178.7 um by 135.2 um |
-| Wiring capacitance | 2743 fF in all |
+| Wiring capacitance | 2436 fF in all |
 | Segment ratio error, extracted | 0.0010 to 0.0015 % over tt, slow and fast (the project's bound 1 %) |
 | Planted fault layout_slot_segment | caught by LVS: segment 2 drawn at 160 um of transconductor width against 128 um |
 
-The extracted wiring load on each port is below. The output lines and baseband pins carry several times what the schematic estimated, most of it coupling to the cascode sources and between the two lines of a pair, which is why pout and noise are judged on the extracted core. The estimates in circuit/upconverter.sp now stand only for the routes between blocks.
+The extracted wiring load on each port is below. The output lines and baseband pins carry several times what the schematic estimated, most of it coupling to vcasc and the cascode sources and between the two lines of a pair, which is why pout and noise are judged on the extracted core. The estimates in circuit/upconverter.sp now stand only for the routes between blocks.
 
 | Port | Wiring capacitance (fF) | Of which to gnd (fF) |
 |---|---|---|
-| outp, outn | 283, 285 | 31, 26 |
-| vcasc | 327 | 129 |
+| outp, outn | 145, 145 | 25, 24 |
+| vcasc | 289 | 130 |
 | bbp, bbn | 189, 187 | 50, 51 |
 | a0, a1, a2, a4 | 34, 36, 50, 50 | 4, 4, 7, 17 |
 | b0, b1, b2, b4 | 34, 36, 50, 50 | 4, 4, 7, 17 |
 | vdd | 167 | 48 |
 
-These are from Magic's extraction of the committed script (`make extract`), 2743 fF in all. Wire resistance is not extracted (parasitics = "c"), and electromigration is not checked.
+These are from Magic's extraction of the committed script (`make extract`), 2436 fF in all. Wire resistance is not extracted (parasitics = "c"), and electromigration is not checked.
 
 ## Runs and open items
 
