@@ -3,7 +3,7 @@ Cascode gate feed loop, step response with the pump running
 .include circuit/vcm_ref.sp
 .include circuit/casc_bias.sp
 
-.param flo=2e9 tlo={1/flo} t_start=5n t_step=205n t_release=235n t_end=365n step=10u
+.param flo=2e9 tlo={1/flo} t_start=5n t_step=605n t_release=635n t_end=765n step=10u
 .csparam t_step={t_step} t_release={t_release} t_end={t_end}
 
 * mixer load stand-in

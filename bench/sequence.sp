@@ -2,7 +2,7 @@ Up-converter supply and enable sequences with the LO running
 .include circuit/upconverter.sp
 .include bench/balun.sp
 
-.param flo=2e9 fbb={flo/64} amp=0.1 tlo={1/flo} trec={1/fbb} t_off=5n t_on=25n t_record=200n
+.param flo=2e9 fbb={flo/64} amp=0.1 tlo={1/flo} trec={1/fbb} t_off=5n t_on=25n t_record=650n
 .csparam vdd_level={vdd} t_stop={t_record+trec} t_window={t_record} f_usb={flo+fbb}
 
 * supplies through 1 ohm

@@ -396,6 +396,210 @@ built, the block bench and the whole-circuit decks' start state.
        overshoots its final level by 1.2 to 1.5 % of the step after the
        release, a well damped loop.
 
+Review of the revision after the extracted core
+-----------------------------------------------
+
+The gain steps missed on the extracted core, and the pump was neither gated
+in CI nor rated. The revision (the cascode's own metal, the disabled
+segments, device ratings by the kit's safe operating area, the pump's rest
+switch, clamp and junctions, the pump start as a row) went to one fresh
+reviewer with the specification, the whole plan, the circuit and layout at
+commit 825ed7f and a full run's figures. Its findings, all taken into the
+plan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 29
+     - The generator's via1 and Metal2 cover every cascode finger along its
+       12.5 um, 0.55 um apart, 9 to 10 fF a unit by the kit's sidewall
+       terms, as extracted; the layout already routes drains up and sources
+       down, so a rule against metal beyond the device's own fingers
+       changes nothing.
+     - serious
+     - Drain vias at the output end of the fingers, source vias at the far
+       end, no Metal2 along the fingers.
+     - Built, and the contacts cover the middle 45 % of each finger, so
+       Metal1 side by side leaves 2.5 fF a unit (`make coupling`, bound
+       5 fF). Gain bench on the extraction at commit 51aa7d6: steps 6.02,
+       6.03, 6.02 dB at tt, 6.04, 6.01, 5.94 at slow, 6.02, 6.04, 6.10 at
+       fast, range 18.08, 17.99, 18.16 dB. The drawings tried on the way
+       are in doc/failures.rst (Gain steps on the extracted path).
+   * - 30
+     - Grounding the disabled segments' cascode gates behind an rppd that
+       settles in 20 ns draws about 1.4 mA from vcasc, which the pump
+       cannot give; through a switch, enabling a segment shares its line's
+       charge with every enabled gate, 80 to 340 mV of sag at slow.
+     - serious
+     - The disabled cascodes stay on the shared vcasc; grounding only if the
+       drawn metal misses the step target.
+     - Not built: the drawn metal meets the design's 6 +- 0.25 dB steps and
+       18 +- 0.3 dB range at every corner (row 29).
+   * - 31
+     - A 10 ns collapse of vddhv at slow: the detector trips about 4 ns in,
+       and a clamp ten times the old one gives about 2 mA, 30 ns more for
+       61 pC; segment lines behind their own elements are not reached.
+     - serious
+     - xclamp and every pull-down on vcasc gated by run and sized for about
+       5 mA at 1.08 V of gate drive, the stack feed gated by run.
+     - xclamp is 250 um (5 mA at 1.08 V and 0.5 V at slow in a DC sweep),
+       the feed's cascode xnbcas takes run on its gate, and no segment line
+       exists. Records bench casc_collapse (vddhv to 0 V in 10 ns with en
+       high and the LO running, pump settled from rest), commit 58bcd61:
+       stop rises 9.1, 9.2 and 9.9 ns after the fall starts at tt, slow and
+       fast, and 100 ns after it vcasc reads under 5 uV and the rail 1.3,
+       8.3 and -12.8 uA (means over four LO periods), the leakage of off
+       devices.
+   * - 32
+     - xprep's terminals swap order: at rest vpump sits about 0.45 V below
+       vddhv, running 0.88 to 1.0 V above, so any fixed well forward-biases
+       or overstresses it.
+     - serious
+     - An sg13_hv PMOS from vddhv to vpump, n-well on vpump, on while stop
+       is high and off with its gate at vpump while running.
+     - Built with two changes from the pump's own review (rows 34 and 39):
+       its gate is released only while vpump stands above vddhv, and its
+       well follows the higher of the two. Pump bench, commit 58bcd61:
+       xprep's junctions at most 0.10, 0.06 and 0.14 V forward at tt, slow
+       and fast from rest.
+   * - 33
+     - Every static gate's edge kicks its output past its rail through the
+       gate-drain overlap (about 0.13 V on the pump's clock gate), so a
+       limit of 1.32 V at every instant fails on every gate at fast.
+     - serious
+     - Rate by the kit's own safe operating area at every instant
+       (.param SWSOA=1), gate oxide within vdd max in steady state.
+     - The tone, pump and casc_collapse decks at fast were run with
+       SWSOA=1 on commit 58bcd61. The kit flagged nearly every device,
+       mostly at Newton iterates of the operating point, so each flagged
+       device's terminal voltages were then read at the saved time points
+       from its own vds, vgs and vsb: the worst sg13_lv pair is 1.38, 1.41
+       and 1.40 V (the pump clock gates' edges), under 1.6 V, and the
+       casc and casc_restart benches' own lists give 1.40 and 1.41 V at
+       fast. No sg13_hv device exceeds 2.52 V on gate or channel (3.0 V).
+       Only the hv card's 1.6 V drain and source to bulk is exceeded: the
+       output cascodes' drains at 1.97 V and the pump's hv devices on
+       vpump, at most 2.52 V. The SG13G2 process specification (sections
+       HV-NMOS and HV-PMOS) gives those junctions at least 12 V of
+       breakdown (BVNPWhv, BVPNWhv) and rates the thick-oxide devices for a
+       3.3 V supply, so they stand. Between edges every gate of the clocks
+       sits at a rail.
+
+Review of the pump change
+-------------------------
+
+The pump's part of that revision was written out as a concrete plan (rest
+switch and its release, clamp and feed gating, dynamic wells of the
+switches, the benches) and went to one fresh reviewer, and its fix of the
+first finding to a second. Both worked by hand with single-device decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 34
+     - xprep held off whenever run is high leaves vpump without a supply
+       with en high and the LO stopped; its junction then forward-biases
+       0.60, 0.73 and 0.83 V at slow, tt and fast while the feed recharges
+       vcasc.
+     - serious
+     - Release xprep only once vpump is above vddhv.
+     - A detector (xdref, xdsen and their sinks from vddhv) releases xprep's
+       gate once vpump stands 0.16, 0.21 and 0.26 V above vddhv at slow, tt
+       and fast (DC sweep of the detector), and the feed is held off until
+       then (xfeedoff). With the LO stopped and en high vpump rests at
+       vddhv.
+   * - 35
+     - A pump row that asks for vcasc above vddhv fails at fast on a
+       working pump, because the stack is ground-referenced (1.60 V against
+       1.65 V).
+     - serious
+     - Judge the pump against its own levels.
+     - pump_ns fails (1e6 ns) when vcasc still moves by more than 2 mV
+       between 10 ns means 40 ns apart, when vpump is not 0.5 V above vddhv,
+       or when the feed has less than 0.3 V under vpump. The planted fault
+       pump_clock_on_run reads 1e6 ns at tt (vpump 0.07 V below vddhv)
+       against 224 ns without it (pump bench, commit 58bcd61).
+   * - 36
+     - The new hv PMOS on vpump break the hv card's 1.6 V drain and source
+       to bulk (up to 2.7 V at fast).
+     - minor
+     - Cite a rating for the hv PMOS junctions too.
+     - Cited with row 33: BVPNWhv of at least 12 V.
+   * - 37
+     - The kit models no plain n-well junction, so a dynamic n-well
+       carries only its devices' junctions, about 1.5 fF against some
+       10 fF drawn.
+     - minor
+     - Estimate each n-well's capacitance and size the selectors on it.
+     - circuit/casc_bias.sp carries 20 fF on the transfer switches' shared
+       well and 10 fF on xprep's, from the isolbox card's n-well figures.
+   * - 38
+     - Junction figures printed only by the block bench miss stop and
+       restart, the collapse and the supply ramps.
+     - minor
+     - Print them in every bench that moves the pump.
+     - The pump, startup, casc, casc_restart and casc_collapse benches print
+       them (row 41 and the pending list give the figures).
+   * - 39
+     - A 10 ns ramp of vddhv with the LO stopped: xprep's channel cannot
+       charge vpump that fast, so its p+ forward-biases about 1 V into a
+       well on vpump (72 to 150 uA), even at 16 um.
+     - serious
+     - Put xprep in its own n-well at the higher of vddhv and vpump.
+     - Built (xsprep1, xsprep2). The start-up bench prints the worst
+       junction of the whole pump on each ramp, not which one it is, and
+       still reads about 0.9 V on the fast ramps (row 40).
+   * - 40
+     - With the LO stopped and the nodes at rest every selector is off, so
+       on a 10 ns ramp the isolbox couples each p-well up while its node
+       lags: 0.64 to 0.88 V of forward bias at 0.5 to 9 uA a well.
+     - minor
+     - Give each well a weak tie, or bound the ramp case by its injected
+       current.
+     - Each well has about 100 kohm of rhigh to vddhv or vpump, which also
+       defines it at the operating point. The start-up bench still reads
+       0.85, 0.92 and 0.75 V on the 10 ns ramps at tt, slow and fast; the
+       injected current is not yet bounded by a run, and the case stays on
+       the pending list (pump_supply_junctions).
+   * - 41
+     - prep and g float while vdd is absent and until the bias core
+       restarts, so xprep's gate is left to leakage.
+     - minor
+     - A pull-down on prep that needs neither vdd nor the bias.
+     - The detector's sinks are long sg13_hv NMOS with their gates on
+       vddhv (1.7 to 2.9 uA), so prep is low whenever vddhv is present and
+       the pump is not pumping.
+   * - 42
+     - With the feed held off at rest, vcasc rests near 0 V, so the pump
+       start from rest takes 70 ns or more longer at slow than the 300 ns
+       record allows for.
+     - minor
+     - Lengthen the record if the drift check fails.
+     - The pump bench records 700 ns of LO. It showed a worse case that the
+       reviewer had not: with the feed at 40 times the sink current, vpump
+       fell under the release level and the pump chattered. The feed now
+       gives 20 times (doc/failures.rst, Pump start chattering at slow).
+       Pump bench, commit 58bcd61: pump_ns 224, 534 and 148 ns at tt, slow
+       and fast, 145 to 415 ns at the four crossings.
+
+The reviewers found sound the clamp's 5.1 mA at slow, the detector's
+threshold and spread over mismatch, the snap from rest (the pump gives 1.7 to
+1.9 mA at the threshold), the hand-off when the LO stops with en high, the
+restart by en with vpump at vddhv, and the LV devices' voltages at a
+collapse (vpump - vddhv at most 1.35 V).
+
 Model and planted faults
 ------------------------
 

@@ -585,3 +585,121 @@ Four changes went in, each run at tt against the bench before it:
 Without the fit, half a period put the wanted line 0.02 dB high, because
 the line at 3 fLO - fbb (-26 dBc at the load) does not fall on a bin of the
 shorter record.
+
+Rest switch and clamp after the review of the extracted core
+------------------------------------------------------------
+xdump and the diode-connected xprep of the entry above are gone. xprep is now
+an sg13_hv PMOS from vddhv to vpump that conducts whenever the pump is not
+pumping, so a stop drains vpump back into vddhv with no standby path to
+ground, and xclamp is 250 um. The records benches at commit 58bcd61 read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - casc_restart and casc_collapse
+     - tt
+     - slow
+     - fast
+   * - vpump at the restart (V)
+     - 1.498
+     - 1.348
+     - 1.648
+   * - vcasc at the restart (mV)
+     - -0.2
+     - 0.0
+     - -0.4
+   * - Standby current from vddhv while stopped (uA)
+     - 3.3
+     - 2.3
+     - 4.6
+   * - Worst across an sg13_lv device, both restarts (V)
+     - 1.292
+     - 1.233
+     - 1.408
+   * - vddhv collapse in 10 ns: stop rises after (ns)
+     - 9.1
+     - 9.2
+     - 9.9
+   * - vcasc 100 ns after the collapse starts (uV)
+     - -0.1
+     - -1.8
+     - 4.5
+   * - Rail current then, mean of four LO periods (uA)
+     - 1.3
+     - 8.3
+     - -12.8
+
+The 1 us ramp bench (casc_ramp) was replaced by the 10 ns collapse that the
+plan asks for. Its rail current of 179 uA at tt was an instantaneous value at
+the last time point, where the LO edges move charge through the load's
+capacitance, so the collapse bench takes means over four LO periods.
+
+Operating point lost at slow with the isolated wells
+----------------------------------------------------
+With one isolated p-well a switch, a shared transfer n-well and the rest
+detector, the pump bench at slow found no operating point: gmin and source
+stepping failed and the transient's own operating point stopped on the
+isolbox diode of a p-well. Tying prep to ground through 1 kohm, a change of
+the circuit, let it converge, and so did ngspice's rshunt of 1 Tohm from every
+node to ground, which leaves the circuit as it is (3 pA at 3 V). The sign-off
+configuration sets rshunt=1e12 for every bench. The wells also got 100 kohm
+ties of rhigh, which did not cure the operating point but hold each well
+while its selectors are off. The start-up bench's 1 ms ramps at slow still
+stopped on the same diode at 1.59 ms (timestep too small), so that bench sets
+reltol=1e-4, as the tool notes advise for the kit's models.
+
+Pump start chattering at slow
+-----------------------------
+With the feed at 40 times the sink current, the pump bench at slow read
+pump_ns = 384 ns, and the waveform showed why: each time the detector
+released xprep and the feed turned on, the feed drew more than the pump gives
+at slow, vpump fell from 2.1 V to 1.23 V, under the release level, xprep and
+xfeedoff took over again, and the cycle repeated about every 33 ns, while
+vcasc climbed 0.14 V a cycle. The casc block bench at slow, with the mixer
+stand-in, did the same and had not settled at 300 ns. At 20 times, vpump
+stays at 1.86 V while the feed charges vcasc, and at 12 times the pump did
+not settle within the record. The feed now gives 20 times: pump_ns is 534 ns
+at slow with no chatter, against the locked 2000 ns.
+
+Pump junctions on the first edge
+--------------------------------
+The isolated p-wells of the charging switches cured their forward bias in
+steady state, but a transfer switch's p+ still forward-biases into its n-well
+on the first rising edge of its flying node after the pump starts from rest.
+With the LO stopped every LO pin rests low, so the first edge of each phase
+comes alone: its partner node still sits at vddhv, and the selector that
+lifts the well turns on only once the node is a threshold above its partner.
+Pump bench at tt (except where named), worst transfer junction over the run
+and after the first LO period:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Transfer switches' wells
+     - Over the run (V)
+     - After the first period (V)
+   * - Static, on vpump (trial on a copy)
+     - 0.92
+     -
+   * - One well a switch at the higher of its node and vpump, 2 um selectors
+     - 0.57
+     -
+   * - The same with 4 um selectors
+     - 0.48 to 0.55 (tt, fast)
+     - 0.26, 0.40 at fast
+   * - The same with the pump clocks' last drivers four times weaker
+       (trial on a copy)
+     - 0.44
+     - 0.15
+   * - One shared well held at the highest of the four nodes (built)
+     - 0.65, 0.54, 0.66 (tt, slow, fast)
+     - 0.13, 0.09, 0.21
+
+The wells that followed the higher of a node and vpump fell back to vpump
+every cycle and forward-biased by 0.40 V at fast while vpump was still low,
+so the built well holds the highest node, which a node of the other doubler
+keeps at its top while one doubler's nodes cross. The first lone edge still
+forward-biases 0.54 to 0.66 V, and 0.65 to 0.73 V at a restart, against the
+0.3 V that the design keeps, and stays on the pending list.

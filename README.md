@@ -46,13 +46,15 @@ Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set o
 
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, and the baseband filter's common-mode loop holds its outputs there. The replica's current must follow the transconductor's signal current, v / (R + 1/gm) with R of rppd, or the modulation index moves with the corner and counter-IM with its square. A beta multiplier's 1/(mu R^2) does not: it gave a DC index of 0.53 at tt and 0.70 at slow. bias_core therefore feeds the replica from a near-threshold Vgs over rppd (two stacked diodes in moderate inversion and a follower), which falls with temperature and rises at the slow process as R + 1/gm does. The beta multiplier only feeds that stack and starts the core. Bench bias reads a DC index of 0.40 to 0.45 over every corner and crossing, at 6.85 mA a transconductor position at tt.
 
-The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. Two cross-coupled doublers, clocked from all four LO pins through equal buffers, lift vddhv to a rail vpump. Their switches are sg13_lv devices: the charging NMOS sit in an isolated p-well on vddhv, so they carry no body effect, and the transfer PMOS sit in an n-well on vpump, so every terminal of a switch stays within the clock's lift of about 0.85 vdd of the others. A level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm, and a feed that compares a copy of the stack current with its reference gives up to 40 times the stack current while vcasc is low, so vcasc settles within 162 ns of the LO start from rest (start-up bench, schematic). The pump runs only while en is high and vddhv is present, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail. Without the LO, vpump and vcasc fall and the mixer is off anyway.
+The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. Two cross-coupled doublers, clocked from all four LO pins through equal buffers, lift vddhv to a rail vpump. Their switches are sg13_lv devices, so every terminal of a switch stays within the clock's lift of about 0.85 vdd of the others. A flying node falls below vddhv for a moment after it delivers its charge, so each charging NMOS sits in its own isolated p-well, held by two small selectors at the lower of its node and vddhv, and the transfer PMOS share one n-well held at the highest flying node, which a node of the other doubler keeps at its top while one doubler's nodes cross. A level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm, and a feed that compares a copy of the stack current with its reference gives up to 20 times the stack current while vcasc is low.
+
+When the pump is not pumping, an sg13_hv PMOS (xprep) holds vpump at vddhv, so the LV switches see only the clock's lift when the LO starts. A detector lets it go, and turns the feed on, only once vpump stands 0.16 to 0.26 V above vddhv, so with en high and the LO stopped neither the feed nor the stack can draw vpump below vddhv. The pump runs only while en is high and vddhv is present. While it is stopped, xprep returns vpump's charge into vddhv and a 250 um clamp grounds vcasc, so a pumped gate never feeds the off transconductors' current into an unpowered vddhv rail, and a restart finds every node at rest. From rest, vcasc settles within 10 mV 224, 534 and 148 ns after the LO starts at tt, slow and fast (pump bench, schematic, commit 58bcd61), and the specification's pump_startup row holds it to 2000 ns at every corner.
 
 | Block | File | Contents |
 |---|---|---|
 | bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, threshold-referenced transconductor bias, output mirrors |
 | vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
-| casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump, level stack from vcm with its feed, 45 pF of MIM |
+| casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump with its switches in their own wells, rest switch and its detector, clamp, level stack from vcm with its feed, 45 pF of MIM |
 | seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
 | lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
 | mixer_path | circuit/mixer_path.sp, layout/mixer_path.tcl | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit; drawn |
@@ -73,7 +75,7 @@ The cascode gate sits above vddhv, because at the slow corner a cascode gate at 
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to 160 ns to lift vpump from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, and the tone bench prints the change of vcasc over its record.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to about 530 ns to settle from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, and the tone bench prints the change of vcasc over its record.
 
 The tone bench reads the transconductor's margins and current through shadow devices: copies of segment 4's pair A transconductors and cascode in the bench, whose terminals follow the real nets through VCVS copies. They need net voltages only, which the extracted path keeps, because mixer_path names pair A's drain and degeneration nets of each segment itself.
 
@@ -84,12 +86,14 @@ The tone bench reads the transconductor's margins and current through shadow dev
 | model | bench/model.tcl | the gain bench's block runs and the model alone, without the tones: the model's output at each setting and its steps. No row uses it, so signoff run leaves it out; `make model-steps` runs it at tt and holds model_step_2_4_db to the step bounds, the test that the planted fault segment2_one_unit fails |
 | noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states with vpump held at the carrier run's mean |
 | bias | bench/bias.sp | vcm, the bias current of one position and the DC modulation index at full scale, one frozen LO state |
-| startup | bench/startup.sp | start_ns of the bias core, worst of fast and 1 ms ramps in either order and en toggled, with the LO stopped |
-| pump | bench/pump.sp | pump_ns, the settling of vcasc within 10 mV after the LO starts from rest with the bias settled, over 300 ns of LO |
+| startup | bench/startup.sp | start_ns of the bias core, worst of fast and 1 ms ramps in either order and en toggled, with the LO stopped, and the worst forward bias of the pump's junctions in each case |
+| pump | bench/pump.sp | pump_ns, the settling of vcasc within 10 mV after the LO starts from rest with the bias settled, over 700 ns of LO; 1e6 ns when vcasc still moves at the end, vpump is not 0.5 V above vddhv or the feed has less than 0.3 V under vpump; the forward bias of every junction of the pump, over the run and after the first LO period |
 | lo | bench/lo_chain.sp | LO chain edges, delays, duty, spread across segments, power, off states |
 | segments | bench/segments.sp | mixer_path alone: each segment's DC current against its 1, 1, 2, 4 share |
 | sequence (records) | bench/sequence.sp | en toggled with the LO running, and vddhv at 0 V with vdd and the LO up |
-| casc (records) | bench/casc_bias.sp | the cascode gate block on a stand-in mixer load: vpump and vcasc settling, ripple, power, the worst voltage across each sg13_lv device, the dead-rail current |
+| casc (records) | bench/casc_bias.sp | the cascode gate block on a stand-in mixer load: vpump and vcasc settling, ripple, power, the worst voltage across each sg13_lv device, the pump's junctions, the dead-rail current |
+| casc_restart (records) | bench/casc_restart.sp | en low for 200 ns while the LO runs, back high in either half of the LO period: vpump and vcasc at the restart, standby current, the worst voltage across each sg13_lv device, the pump's junctions |
+| casc_collapse (records) | bench/casc_collapse.sp | vddhv to 0 V in 10 ns with en high, the LO running and the pump settled: when stop rises, vcasc and the rail's current 100 ns later, the pump's junctions |
 | casc_loop (records) | bench/casc_loop.sp | the cascode gate feed loop: vcasc under a 10 uA load step once the pump has settled, its dip past the held level and its overshoot after the release |
 
 ngspice has no periodic noise analysis, so every noise figure here is an estimate from .noise on frozen switch states. The method is in tcl/noise.tcl.
