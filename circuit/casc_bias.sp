@@ -102,7 +102,7 @@ xtnwt nwt vpump gnd rhigh w=0.5u l=36u
 * otherwise draw vpump below vddhv. It lets go only once vpump stands 0.16
 * to 0.26 V above vddhv (slow to fast), where xdsen, a quarter of xdref,
 * outruns its sink.
-* From rest the pump lifts vpump past that against xprep's 3 kohm, and the
+* From rest the pump lifts vpump past that against xprep's 2 to 4 kohm, and the
 * loop then snaps off. Its well follows the higher of vddhv and vpump, since
 * either can lead on a supply ramp or a collapse.
 xprep vpump prep vddhv nwprep sg13_hv_pmos w=4u l=0.45u
@@ -116,7 +116,7 @@ xpstop prep stop gnd gnd sg13_hv_nmos w=1u l=0.45u
 
 * clamp while stopped
 * A lost vddhv leaves about 60 pC on vcasc, which would let the off
-* transconductors feed the dead rail. xclamp takes it in about 12 ns.
+* transconductors feed the dead rail. At 5 mA xclamp takes it in about 12 ns.
 xclamp vcasc stop gnd gnd sg13_hv_nmos w=250u l=0.45u ng=25 ; 5 mA at 1.08 V of gate drive and 0.5 V at slow
 
 * bias current
@@ -137,7 +137,7 @@ xsrep sd vcasc x gnd sg13_hv_nmos w=1.5u l=0.45u             ; half the stack cu
 xsd sd sd vpump vpump sg13_hv_pmos w=8u l=1u                 ; wide, so xsrep keeps its drain headroom with vpump low
 xsm bd sd vpump vpump sg13_hv_pmos w=8u l=1u
 xbd bd bd vpump vpump sg13_hv_pmos w=1u l=0.45u
-xboost vcasc bd vpump vpump sg13_hv_pmos w=20u l=0.45u ng=5     ; 20 times xbd, about 0.3 mA at slow, what the pump gives there above its release level
+xboost vcasc bd vpump vpump sg13_hv_pmos w=20u l=0.45u ng=5     ; 20 times xbd, as much as the pump carries at slow above its release level
 xfeedoff bd prep vpump vpump sg13_hv_pmos w=2u l=0.45u        ; feed off until the pump pumps, so it never loads xprep
 
 * level stack

@@ -9,11 +9,11 @@ schematic) or from a schematic alone.
 
 Runs named here:
 
-- Release run: `signoff run signoff/upconverter.toml --release` at commit
-  9ce36af, whose benches also run in CI. tone, gain and noise simulate
-  the extracted core; bias, lo, startup and pump are schematics.
+- CI run: `.ci/run` in a clean clone of commit edadebc, which runs
+  `signoff run` on every configuration. tone, gain and noise simulate the
+  extracted core; startup and pump are schematics.
 - Records run casc: `signoff sim signoff/records/upconverter.toml casc
-  --corner tt,slow,fast --samples 0` at commit fbee724, the cascode gate
+  --corner tt,slow,fast --samples 0` at commit 58bcd61, the cascode gate
   block on a stand-in mixer load, schematic.
 - Lo run: `signoff sim signoff/upconverter.toml lo --corner tt,slow,fast
   --samples 0` at commit 706b727, one LO chain with its segment gates and
@@ -33,7 +33,7 @@ edge jitter through its edge rate. The 50 ohm load's own noise is printed
 apart and left out of the total. Every term is referred to the carrier
 through the output network's transimpedance at its own frequency.
 
-.. list-table:: Receive-band noise by term, dBc/Hz (release run, extracted core, estimate from .noise)
+.. list-table:: Receive-band noise by term, dBc/Hz (CI run, extracted core, estimate from .noise)
    :header-rows: 1
    :widths: 34 16 16 16 16
 
@@ -44,37 +44,37 @@ through the output network's transimpedance at its own frequency.
      - fast
    * - White device noise (white_dbc_hz)
      - -157.6
-     - -161.62
-     - -162.26
-     - -160.73
+     - -161.41
+     - -162.11
+     - -160.47
    * - Source and input network, folded (source_dbc_hz)
      - -160
-     - -160.85
-     - -161.58
-     - -159.89
+     - -160.66
+     - -161.45
+     - -159.65
    * - LO chains, as edge jitter (lo_chain_dbc_hz)
      - -160
-     - -165.30
+     - -165.27
      - -168.87
-     - -164.87
+     - -164.85
    * - Total (rx_dbc_hz), limit -148, stretch -155
      - -154.3
-     - -157.43
-     - -158.48
-     - -156.59
+     - -157.26
+     - -158.35
+     - -156.37
    * - 50 ohm load, printed apart (load_dbc_hz)
      -
-     - -170.26
-     - -171.16
-     - -169.14
+     - -169.72
+     - -170.69
+     - -168.54
    * - Carrier of the estimate, outputs at AC ground (carrier_dbm)
      -
-     - -1.59
-     - -2.62
-     - -1.07
+     - -1.51
+     - -2.29
+     - -1.33
 
 The plan's white term is its transconductors (-158.5) and cascodes (-165)
-together. The fast corner is the worst, at 8.6 dB inside the limit and 1.6 dB
+together. The fast corner is the worst, at 8.4 dB inside the limit and 1.4 dB
 inside the stretch target. The source term is the largest single term at
 every corner, because its noise near 80 MHz folds onto the receive offset
 with the square wave's full first coefficient.
@@ -85,7 +85,7 @@ white term holds the transconductors, cascodes, degeneration and switches
 together, and the noise bench's breakdown (noise_terms.txt in its run
 folder) lists them by device group.
 
-.. list-table:: White device noise by device kind, dBc/Hz (release run, noise_terms.txt summed by kind)
+.. list-table:: White device noise by device kind, dBc/Hz (CI run, noise_terms.txt summed by kind)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -94,17 +94,17 @@ folder) lists them by device group.
      - slow
      - fast
    * - rppd degeneration resistors
-     - -164.92
-     - -165.15
-     - -164.54
+     - -164.69
+     - -164.99
+     - -164.26
    * - Transconductors (sg13_lv, L 0.3 um)
-     - -165.89
-     - -166.99
-     - -164.53
+     - -165.66
+     - -166.83
+     - -164.25
    * - Cascodes (sg13_hv)
-     - -169.65
-     - -170.48
-     - -168.50
+     - -169.53
+     - -170.45
+     - -168.33
 
 No other device kind prints a white term above -200 dBc/Hz in the frozen
 states. A switch sits in its pair's common source, so its noise splits
@@ -131,11 +131,11 @@ seg_enable, and it is computed here, not simulated apart.
      - tt
      - slow
      - fast
-   * - vdd, whole circuit (tone, release run, extracted core)
+   * - vdd, whole circuit (tone, CI run, extracted core)
      -
-     - 30.84
-     - 23.05
-     - 39.91
+     - 31.00
+     - 23.16
+     - 40.11
    * - vdd, four LO chains (4 x lo power_mw, lo run)
      - 20 to 25
      - 28.84
@@ -143,14 +143,14 @@ seg_enable, and it is computed here, not simulated apart.
      - 36.23
    * - vdd, cascode gate block (casc block_vdd_ua x vdd, records run casc)
      - about 1 (both rails)
-     - 1.88
-     - 1.33
-     - 2.59
-   * - vddhv, whole circuit (tone, release run, extracted core)
+     - 2.06
+     - 1.47
+     - 2.79
+   * - vddhv, whole circuit (tone, CI run, extracted core)
      - 30
-     - 36.08
-     - 29.33
-     - 41.16
+     - 35.99
+     - 29.29
+     - 41.01
    * - vddhv, cascode gate block (casc block_vddhv_ua x vddhv, records run casc)
      -
      - 0.15
@@ -158,20 +158,20 @@ seg_enable, and it is computed here, not simulated apart.
      - 0.27
    * - vddhv, mixer cascode current (whole rail less the cascode gate block)
      -
-     - 35.93
-     - 29.26
-     - 40.89
+     - 35.84
+     - 29.22
+     - 40.74
    * - Both rails, whole circuit (tone supply_mw, limit 80 at tt)
      - about 66
-     - 66.92
-     - 52.38
-     - 81.07
+     - 66.98
+     - 52.45
+     - 81.11
 
 The output stage runs about 20 % above the plan's 30 mW on vddhv at tt,
 because the revision after the first whole-circuit run raised the
 transconductor current by about 25 % to hold the modulation index near 0.4.
 The four LO chains take 28.8 mW at tt against 20 to 25 mW planned, and the
-cascode gate block 2.0 mW against about 1 mW (casc_power in the pending
+cascode gate block 2.2 mW against about 1 mW (casc_power in the pending
 list). The whole circuit meets the specification's 80 mW at tt with 13 mW to
 spare. The fast corner reads 81.1 mW, which no row limits.
 

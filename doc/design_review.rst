@@ -27,6 +27,9 @@ Runs named here:
   9ce36af, extracted core; its gain bench runs the model beside the
   transistors at tt, slow and fast. The CI run of the same commit read the
   same figures.
+- CI run of edadebc: `.ci/run` with an empty HOME in a clean clone of commit
+  edadebc, after the cascode metal and the pump changed; SIGNOFF PASS for
+  both configurations.
 
 First review of the plan
 ------------------------
@@ -184,9 +187,10 @@ plan. Its findings:
        an .ic and the LO pins in the state of a running LO at t = 0, settle
        20 ns, and the tone bench prints dvcasc_mv, the change of vcasc
        between the first and last LO period of the record. Tone runs at
-       commit 99dbea0: 1.44, 2.46 and 0.91 mV at tt, slow and fast (limit
-       2 mV). At slow vcasc relaxes about 5 mV from its operating point with
-       a time constant near 20 ns, so 2.46 mV is listed (casc_tone_drift).
+       commit 99dbea0 read 1.44, 2.46 and 0.91 mV at tt, slow and fast
+       against the design's 2 mV; with the pump's rest switch, wells and
+       feed of rows 31 to 42 the CI run of edadebc reads 0.05, 0.48 and
+       0.46 mV.
    * - 14
      - A start-up bench that runs the LO through its 1 ms ramps holds about
        4 million LO periods a case.
@@ -348,10 +352,11 @@ built, the block bench and the whole-circuit decks' start state.
      - Records bench casc_restart (en low for 200 ns, back high in either
        half of the LO period), commit 5ded432: the pump switches see at most
        1.235 V at fast and 1.030 V at slow, with vpump at 1.21 and 0.82 V at
-       the restart. Open: at slow xclamp leaves vcasc at 0.90 V after
-       200 ns, the clock and control gates reach 1.44 V at fast
-       (casc_lv_edges), and the tt run's worst voltages include the deck's
-       forced start (casc_restart_corners).
+       the restart. Then open: at slow xclamp left vcasc at 0.90 V after
+       200 ns, and the clock and control gates reached 1.44 V at fast. Now
+       xclamp is 250 um and vcasc reads under 1 mV at the restart at every
+       corner (row 31), and the gates are rated by the kit's safe operating
+       area (row 33).
    * - 25
      - vddhv lost while the pump runs: the detector only stops the clocks,
        so vcasc stays above 1.0 V for tens of microseconds with vddhv at 0
@@ -363,8 +368,9 @@ built, the block bench and the whole-circuit decks' start state.
      - Records bench casc_ramp (vddhv to 0 V in 1 us with the LO running),
        tt only, commit 5ded432: stop rises at 0.695 V of vddhv, and 1 us
        after vddhv reaches 0 vcasc reads 0.2 mV and the block's vddhv pin
-       0.25 uA. Slow and fast are not run, and the rail's -179 uA in that
-       run is not traced (casc_stop_ramp).
+       0.25 uA. That bench is replaced by the 10 ns collapse of row 31,
+       run at every corner; the rail's 179 uA was the instantaneous current
+       of the LO edges through the load at the last time point.
    * - 26
      - The switches' drains forward-bias by 0.40 to 0.59 V into the isolated
        p-well while charging a node, and the lifted node can forward-bias
@@ -373,15 +379,20 @@ built, the block bench and the whole-circuit decks' start state.
      - minor
      - Bound both forward biases or state the injected current by hand, and
        keep xprep out of the switches' well.
-     - Not done, listed as casc_junctions.
+     - Each charging switch now has its own p-well and the transfer
+       switches a shared n-well, held by selectors (rows 34 to 42). Every
+       junction of the pump stays under 0.25 V after the first LO period;
+       the first edge after a start and the supply events are listed as
+       pump_first_edge_junction and pump_supply_junctions.
    * - 27
      - The block takes 2.03 mW at tt and 2.86 mW at fast in block bench
        casc against the plan's 1 mW, and a debug copy of that bench at fast
        read 0.2 to 0.29 mA returned into vddhv while the clocks cross.
      - minor
      - Bound the crowbar through each switch pair, restate the budget.
-     - Not done, listed as casc_power. The supply_power row, judged at tt,
-       holds (66.9 mW in the tone run at commit 99dbea0).
+     - Not done, listed as casc_power: 2.21, 1.54 and 3.05 mW at tt, slow
+       and fast in bench casc at commit 58bcd61. The supply_power row,
+       judged at tt, holds.
    * - 28
      - The stack feed is a feedback loop (xboost, vcasc, xsrep, xsd and xsm,
        bd), and no bench shows its stability. By hand its loop gain is about
@@ -390,11 +401,12 @@ built, the block bench and the whole-circuit decks' start state.
      - minor
      - A step response of the loop at slow, tt and fast.
      - Records bench casc_loop (bench/casc_loop.sp, schematic, with the
-       stand-in load and casc_bias as at commit 8082311): once the pump has settled, a 10 uA
-       step drawn from vcasc for 30 ns moves it 3.17 to 3.30 mV. vcasc dips
-       0.13, 0.21 and 0.40 mV past its held level at fast, tt and slow and
-       overshoots its final level by 1.2 to 1.5 % of the step after the
-       release, a well damped loop.
+       stand-in load), commit edadebc with the feed at 20 times and the
+       step 600 ns after the LO starts: a 10 uA step drawn from vcasc for
+       30 ns moves it 3.8, 2.7 and 3.8 mV at tt, slow and fast, vcasc dips
+       0.50, 0.48 and 0.42 mV past its held level, and it overshoots its
+       final level by 0.6, 2.4 and 0.3 % of the step after the release, a
+       well damped loop.
 
 Review of the revision after the extracted core
 -----------------------------------------------
@@ -606,9 +618,9 @@ Model and planted faults
 The real-number model takes its parameters from block runs of the same
 netlists inside the gain bench, so a fault in the circuit reaches the model
 through those runs and not through the transistors' tone. The faults check
-of CI plants each fault in a copy. segment2_enable_g1 and
-startup_injector_on_p are caught by rows of the specification, rerun at tt,
-slow and fast. segment2_one_unit is caught by an own test, `make
+of CI plants each fault in a copy. segment2_enable_g1,
+startup_injector_on_p and pump_clock_on_run are caught by rows of the
+specification, rerun at tt, slow and fast. segment2_one_unit is caught by an own test, `make
 model-steps`, which runs the model bench at tt (the gain bench's block runs
 and the model, without the whole-circuit tones) and fails when the model's
 step from 2 to 4 units leaves the specification's step bounds. Its rerun
@@ -629,8 +641,8 @@ fault.
      - step_2_4 reads 0 dB at tt, slow and fast, and so does the model's
        step from 2 to 4 units (faults check with `--only faults` at commit
        fbee724)
-     - step_2_4 6.337, 6.286, 6.360 dB; model 6.354, 6.308, 6.371 dB
-       (release run)
+     - step_2_4 6.030, 6.009, 6.046 dB; model 6.037, 6.017, 6.051 dB
+       (CI run of edadebc)
    * - segment2_one_unit
      - segment 2 entered at one unit (k = 1) in the schematic, with its
        extraction to match (a build script halves segment 2 in the merged
@@ -639,24 +651,33 @@ fault.
        3.799 dB at tt, out of 5.5 to 6.5 dB; the gain bench on the same copy reads
        step_2_4 3.787 dB and model_error_db 0.068 (tt, a copy with the patch
        and the build applied, commit 089941f)
-     - step_2_4 6.337 dB, model_step_2_4_db 6.354 dB at tt (release run)
+     - step_2_4 6.030 dB, model_step_2_4_db 6.037 dB at tt (CI run of
+       edadebc, whose faults check read 3.518 dB with the fault)
    * - startup_injector_on_p
      - the start-up injector drives the PMOS mirror gate
      - start_ns reads 19700 ns at tt and 29700 ns at slow and fast, the
        whole case, because the core never starts (faults check at commit
        fbee724)
-     - start_ns 69.7 ns at tt (release run)
+     - start_ns 64.5 ns at tt (CI run of edadebc, whose faults check read
+       19700 to 29700 ns with the fault)
+   * - pump_clock_on_run
+     - the pump clock gates take run where they take stop
+     - pump_ns reads 1e6 ns at tt, slow and fast, because vpump never
+       rises above vddhv (faults check, CI run of edadebc)
+     - pump_ns 224, 534 and 148 ns (CI run of edadebc)
    * - layout_slot_segment (signoff/mixer_path.toml)
      - the row's last slot given to segment 2 in place of segment 4
      - LVS reports segment 2 at 160 um of transconductor width against 128
      - LVS match
 
 Without a fault, the model's output power agrees with the transistors within
-0.091, 0.107 and 0.066 dB at tt, slow and fast (model_error_db, the worst of
-the four settings, release run). The model also follows the gain steps' error on the
-extracted path: it reads a range of 19.18, 19.00 and 19.28 dB against 19.09,
-18.89 and 19.22 dB on the transistors (release run), because its output network comes from
-runs with the LO switching into the balun at each setting.
+0.034, 0.045 and 0.025 dB at tt, slow and fast (model_error_db, the worst of
+the four settings, CI run of edadebc), and its range reads 18.12, 18.05 and
+18.20 dB against 18.08, 17.99 and 18.17 dB on the transistors. At the
+release run of 9ce36af, before the cascode metal changed, it followed the
+transistors' error on the extracted path as closely (19.18, 19.00 and
+19.28 dB against 19.09, 18.89 and 19.22 dB), because its output network
+comes from runs with the LO switching into the balun at each setting.
 
 Crossed corners
 ---------------
@@ -690,11 +711,11 @@ the LO used to start.
      - 0.82, 8.9, ok
      - 2.05, 5.7, ok
      - 0.32, 9.1, ok
-   * - startup: start_ns (limit 2000), pump_ns
-     - 135.5, 153.7
-     - 63.1, 56.2
-     - 89.0, 138.0
-     - 48.2, 58.4
+   * - startup: start_ns (limit 2000); pump: pump_ns (limit 2000)
+     - 135.5; 342.3
+     - 63.1; 145.6
+     - 89.0; 414.5
+     - 48.2; 194.9
    * - segments: ratio_error_pct (limit 1 %)
      - 0.0008
      - 0.0013
@@ -748,4 +769,6 @@ between two terminals at ff and -30 C, 10 mV over vdd max, and vcasc moves
 2.51 mV over the record at ff with wcs passives. Runs: bias at commit
 54573a1, lo at commit e84626f, segments at commit e18748e, startup at commit
 ecbcdd9 and tone at commit 99dbea0 (both with the isolated-well pump), each
-with `signoff sim signoff/records/CONFIG.toml BENCH --corner C --samples 0`.
+with `signoff sim signoff/records/CONFIG.toml BENCH --corner C --samples 0`,
+and the pump bench at commit 58bcd61, after the pump's rest switch, clamp
+and wells changed.

@@ -19,22 +19,23 @@ This is the transmit up-converter of a CDMA PCS handset transceiver, designed at
 
 ## Results
 
-The release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af, gives these figures. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up bench is a schematic of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
+The CI run, `.ci/run` in a clean clone of commit edadebc, gives these figures and ends with SIGNOFF PASS for both configurations. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up and pump benches are schematics of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Output power at 8 units, full scale (dBm) | at least -6 | -1.18 | -2.35 | -0.53 | extracted core, release run |
-| Noise at LO + 80 MHz (dBc/Hz, estimate) | at most -148 (stretch -155) | -157.4 | -158.5 | -156.6 | extracted core, release run |
-| Gain step 1 to 2 units (dB) | 6 +- 0.5 | 6.174 | 6.177 | 6.175 | extracted core, release run |
-| Gain step 2 to 4 units (dB) | 6 +- 0.5 | 6.337 | 6.286 | 6.360 | extracted core, release run |
-| Gain step 4 to 8 units (dB) | 6 +- 0.5 | 6.578 (missed) | 6.431 | 6.682 (missed) | extracted core, release run |
-| Gain range 1 to 8 units (dB) | 18 +- 0.5 | 19.09 (missed) | 18.89 (missed) | 19.22 (missed) | extracted core, release run |
-| Image, worst of 20 seeds (dBc) | at most -28 (stretch -35) | -37.2 | | | extracted core, release run |
-| LO leakage, worst of 20 seeds (dBc) | at most -35 | -38.4 | | | extracted core, release run |
-| Counter-IM at LO - 3 fbb (dBc) | at most -40 | -50.3 | -48.1 | -51.6 | extracted core, release run |
-| Supply power (mW) | at most 80 at tt | 66.9 | 52.4 | 81.1 | extracted core, release run |
-| Bias start-up (ns) | at most 2000 | 70 | 91 | 64 | schematic, release run |
-| Model against the transistors, worst setting (dB) | at most 0.5 | 0.091 | 0.107 | 0.066 | model against the extracted core, release run |
+| Output power at 8 units, full scale (dBm) | at least -6 | -1.56 | -2.36 | -1.34 | extracted core, CI run |
+| Noise at LO + 80 MHz (dBc/Hz, estimate) | at most -148 (stretch -155) | -157.3 | -158.4 | -156.4 | extracted core, CI run |
+| Gain step 1 to 2 units (dB) | 6 +- 0.5 | 6.024 | 6.041 | 6.023 | extracted core, CI run |
+| Gain step 2 to 4 units (dB) | 6 +- 0.5 | 6.030 | 6.009 | 6.046 | extracted core, CI run |
+| Gain step 4 to 8 units (dB) | 6 +- 0.5 | 6.026 | 5.945 | 6.100 | extracted core, CI run |
+| Gain range 1 to 8 units (dB) | 18 +- 0.5 | 18.08 | 17.99 | 18.17 | extracted core, CI run |
+| Image, worst of 20 seeds (dBc) | at most -28 (stretch -35) | -38.0 | | | extracted core, CI run |
+| LO leakage, worst of 20 seeds (dBc) | at most -35 | -41.2 | | | extracted core, CI run |
+| Counter-IM at LO - 3 fbb (dBc) | at most -40 | -51.2 | -48.8 | -51.8 | extracted core, CI run |
+| Supply power (mW) | at most 80 at tt | 67.0 | 52.4 | 81.1 | extracted core, CI run |
+| Bias start-up (ns) | at most 2000 | 65 | 70 | 67 | schematic, CI run |
+| Cascode-gate pump start from rest (ns) | at most 2000 | 224 | 534 | 148 | schematic, CI run |
+| Model against the transistors, worst setting (dB) | at most 0.5 | 0.034 | 0.045 | 0.025 | model against the extracted core, CI run |
 
 The datasheet, doc/datasheet.md, holds every row of the specification at each corner with its margin and source, the plots, the gain settings and the real-number model, and doc/budget.rst sets the noise terms and each block's power beside the plan's budget.
 
@@ -114,7 +115,7 @@ draws and extracts mixer_path and runs the main job, the whole circuit's tone at
 
     make ci
 
-is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block and loop benches). `make layout-png` redraws doc/layout.png. `make model-steps` runs the model bench at tt and holds its step from 2 to 4 units to the step bounds. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
+is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints the cascodes' coupling from each output line to each pair source (`make coupling`, which fails above 5 fF a unit), prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block, loop, restart and vddhv collapse benches). `make layout-png` redraws doc/layout.png. `make model-steps` runs the model bench at tt and holds its step from 2 to 4 units to the step bounds. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
 
 make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2393 of the 2436 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
 
@@ -138,7 +139,7 @@ signoff/mixer_path.toml checks the drawn cell with the kit's DRC deck, matches i
 | LVS | 64 devices and 15 ports match |
 | Area | 24164 um2, 178.7 um by 135.2 um |
 | Wiring capacitance | 2436 fF in all |
-| Segment ratio error, extracted | 0.0010 to 0.0015 % over tt, slow and fast (the project's bound 1 %) |
+| Segment ratio error, extracted | 0.0009 to 0.0015 % over tt, slow and fast (the project's bound 1 %, CI run of edadebc) |
 | Planted fault layout_slot_segment | caught by LVS: segment 2 drawn at 160 um of transconductor width against 128 um |
 
 The extracted wiring load on each port is below. The output lines and baseband pins carry several times what the schematic estimated, most of it coupling to vcasc and the cascode sources and between the two lines of a pair, which is why pout and noise are judged on the extracted core. The estimates in circuit/upconverter.sp now stand only for the routes between blocks.
@@ -156,10 +157,12 @@ These are from Magic's extraction of the committed script (`make extract`), 2436
 
 ## Runs and open items
 
-The gain steps miss on the extracted core while the schematic meets them (5.99 and 18.00 dB at tt with `--schematic`, commit 54573a1). The output a unit grows as units are added: in the gain bench's block runs at tt the output network reads 73.5 ohm at 1 unit and 83.7 ohm at 8 when the LO switches into the balun, about half of it already in a frozen LO state, where enabled and disabled segments load the output differently, and half from the switching. The model, which takes its transimpedance from those runs, reads the same range within 0.11 dB at every corner. Eight trials on copies of the extracted netlist (doc/failures.rst, "Gain steps on the extracted path") found no drawn fix, so step_4_8 and gain_range stay on the pending list with their best figures.
+The gain steps now hold on the extracted core: with the cascodes' drain and source metal kept apart, the steps read 5.95 to 6.10 dB and the range 17.99 to 18.17 dB over tt, slow and fast (CI run of edadebc), against 5.88 to 6.07 dB and 17.83 to 18.13 dB on the schematic at commit 825ed7f. The coupling had also lent output at 8 units, so the output reads -1.56, -2.36 and -1.34 dBm at tt, slow and fast, 0.38, 0.01 and 0.81 dB below the release run of 9ce36af, and 3.6 dB above the limit at slow. doc/failures.rst ("Gain steps on the extracted path") records the drawings tried.
 
-Other figures of the release run, per corner (tt, slow, fast), tone bench on the extracted core: margin_gm_mv 123, 135, 135, margin_casc_mv 181, 117, 232, peak modulation index 0.47, 0.46, 0.45, vcasc 1.637, 1.719, 1.590 V, dvcasc_mv 1.45, 2.46 (over the 2 mV that the design keeps, listed), 0.91, the transconductor's worst terminal-to-terminal voltage 1.212, 1.111, 1.320 V (vdd max 1.32 V), vcm 0.621, 0.718, 0.537 V. The pump bench (schematic, `signoff sim signoff/upconverter.toml pump --corner C` at commit 706b727) reads pump_ns 75.4, 161.4 and 45.9 ns at tt, slow and fast, from rest with the bias settled. signoff run does not run the pump, lo, bias and idle benches, because no row uses them, so their figures come from `signoff sim` or `make records`.
+Other figures of the CI run, per corner (tt, slow, fast), tone bench on the extracted core: margin_gm_mv 115, 129, 122, margin_casc_mv 203, 108, 267, peak modulation index 0.47, 0.46, 0.45, vcasc 1.622, 1.709, 1.569 V, dvcasc_mv 0.05, 0.48, 0.46, the transconductor's worst terminal-to-terminal voltage 1.211, 1.111, 1.319 V, vcm 0.621, 0.718, 0.537 V. signoff run does not run the lo, bias, model and idle benches, because no row uses them, so their figures come from `signoff sim` or `make records`.
 
-The CI run, `.ci/run` with an empty HOME in a clean clone of commit 9ce36af with ../shared beside it, exited 0 in 34.5 minutes on 8 cores (241 minutes of CPU). It ran the Tcl tests (218 passed), built the model and the layout, and ended with SIGNOFF PASS for signoff/mixer_path.toml and SIGNOFF OPEN for signoff/upconverter.toml, whose spec check (23 minutes) left open exactly step_4_8 and gain_range, both on the pending list, while its three planted faults (10 minutes) and lock passed. The specification aims at 30 minutes, so ci_time stays on the pending list; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
+Every device was rated by the kit's own safe operating area: the tone, pump and vddhv collapse decks at fast with .param SWSOA=1 (commit 58bcd61), with each flagged device's terminal voltages read at the saved time points, because the kit also flags Newton iterates. No sg13_lv device sees more than 1.41 V between two terminals (the pump clock gates' edges; the kit's limit is 1.6 V) and no sg13_hv device more than 2.52 V on its gate or channel (3.0 V). The hv model card's 1.6 V from drain or source to bulk is passed by the output cascodes' drains (1.97 V) and the pump's hv devices on vpump (2.52 V); the SG13G2 process specification (sections HV-NMOS and HV-PMOS) gives those junctions at least 12 V of breakdown. The records benches of the pump (`make records`) are listed in doc/design_review.rst with their figures: the restart with vcasc under 1 mV at every corner, the 10 ns vddhv collapse with vcasc under 5 uV and the rail at leakage 100 ns later, and the feed loop's step response.
 
-The release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af (the same commit), ended with SIGNOFF FAIL: lock and faults (3 of 3) passed, and the spec check failed on exactly step_4_8 (6.68 dB at fast) and gain_range (18.89 to 19.22 dB), because a release admits no open row and the locked limits give these rows no out_of_reach records. What else stood open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power, LV edges, drift, ripple, supply ramp, restart at the corners and junctions, the cascode margin and LV stress at two crossings, ci_time, and a tool row on signoff's labelling of the extracted rows as schematic. It took 42.4 minutes on 8 cores, longer than the CI run, whose spec check took 23 minutes against the release run's 30.
+What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's transfer switches on the first edge after a start (0.54 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, the cascode margin and LV stress at two crossings (tone runs at commit 99dbea0, before the cascode metal changed), and a tool row on signoff's labelling of the extracted rows as schematic.
+
+The CI run, `.ci/run` with an empty HOME in a clean clone of commit edadebc with ../shared beside it, exited 0 in 28.8 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (230 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 18.6 minutes and its four planted faults 9.2 minutes. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.

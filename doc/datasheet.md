@@ -1,6 +1,6 @@
 # CDMA PCS transmit up-converter on IHP SG13G2: datasheet
 
-The up-converter turns I and Q baseband voltages and a quadrature 2 GHz LO into a differential RF current for an off-core balun, with no driver amplifier and no SAW filter after it. Each path is a double-balanced switched-transconductance mixer: degenerated sg13_lv transconductors whose common source is switched by the LO, each drain reaching the output through an sg13_hv cascode whose gate a small LO-clocked pump lifts above vddhv. The paths are split into segments of 1, 1, 2 and 4 units, so the gain steps by 6 dB over 18 dB. It delivers about -1 dBm into 50 ohm at the typical corner, with its noise at the 80 MHz receive offset near -157 dBc/Hz.
+The up-converter turns I and Q baseband voltages and a quadrature 2 GHz LO into a differential RF current for an off-core balun, with no driver amplifier and no SAW filter after it. Each path is a double-balanced switched-transconductance mixer: degenerated sg13_lv transconductors whose common source is switched by the LO, each drain reaching the output through an sg13_hv cascode whose gate a small LO-clocked pump lifts above vddhv. The paths are split into segments of 1, 1, 2 and 4 units, so the gain steps by 6 dB over 18 dB. It delivers about -1.6 dBm into 50 ohm at the typical corner, with its noise at the 80 MHz receive offset near -157 dBc/Hz.
 
 ## Block diagram
 
@@ -49,35 +49,36 @@ The corners are typical (tt, 1.2 V, 1.5 V, 27 C), slow (ss with wcs passives, 1.
 
 | en | g1 | g2 | g4 | Active units | Output power at tt (dBm) |
 |---|---|---|---|---|---|
-| 1 | 0 | 0 | 0 | 1 | -20.26 (model -20.26) |
-| 1 | 1 | 0 | 0 | 2 | -14.09 (model -14.08) |
-| 1 | 1 | 1 | 0 | 4 | -7.75 (model -7.73) |
-| 1 | 1 | 1 | 1 | 8 | -1.17 (model -1.08) |
+| 1 | 0 | 0 | 0 | 1 | -19.64 (model -19.64) |
+| 1 | 1 | 0 | 0 | 2 | -13.61 (model -13.62) |
+| 1 | 1 | 1 | 0 | 4 | -7.58 (model -7.58) |
+| 1 | 1 | 1 | 1 | 8 | -1.55 (model -1.52) |
 | 0 | x | x | x | 0 | off: every switched node high, no output |
 
-The gain bench of the release run gives these figures on the extracted core. Any other combination of g1, g2 and g4 sets 1 + g1 + 2 g2 + 4 g4 units (for example g2 alone gives 3), which no bench runs.
+The gain bench of the CI run of edadebc gives these figures on the extracted core. Any other combination of g1, g2 and g4 sets 1 + g1 + 2 g2 + 4 g4 units (for example g2 alone gives 3), which no bench runs.
 
 ## Performance
 
-The table comes from the release run, `signoff run signoff/upconverter.toml --release` at commit 9ce36af, whose benches are also the CI run's. The whole-circuit benches (tone, gain, noise) simulate the project's extraction of mixer_path in both paths and every other block as a schematic with estimated wire loads, which the table calls the extracted core. Min and max are over tt, slow and fast, or over the 20 fixed mismatch seeds at tt for image and LO leakage, whose Typ is their mean. The margin is to the nearer limit at the worst value, and a negative margin is a miss. The noise is an estimate from .noise on frozen LO states, because ngspice has no periodic noise analysis. The table is written by tcl/datasheet_table.tcl from the run's values.csv (`tclsh tcl/datasheet_table.tcl signoff/upconverter.limits.toml build/signoff/upconverter "release run of 9ce36af"`).
+The table comes from the CI run of commit edadebc, `.ci/run` in a clean clone, which ended with SIGNOFF PASS. The whole-circuit benches (tone, gain, noise) simulate the project's extraction of mixer_path in both paths and every other block as a schematic with estimated wire loads, which the table calls the extracted core. Min and max are over tt, slow and fast, or over the 20 fixed mismatch seeds at tt for image and LO leakage, whose Typ is their mean. The margin is to the nearer limit at the worst value, and a negative margin is a miss. The noise is an estimate from .noise on frozen LO states, because ngspice has no periodic noise analysis. The table is written by tcl/datasheet_table.tcl from the run's values.csv (`tclsh tcl/datasheet_table.tcl signoff/upconverter.limits.toml build/signoff/upconverter "CI run of edadebc"`).
 
 | Row | Conditions | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Output power at maximum gain, full-scale tone, into 50 ohm (extracted core) | tt, slow, fast | -2.346 | -1.175 | -0.535 | at least -6 | 3.654 | dBm | extracted core, release run of 9ce36af |
-| Whole circuit on transistors, wanted sideband at the typical corner | tt | -1.175 | -1.175 | -1.175 | at least -6 | 4.825 | dBm | extracted core, release run of 9ce36af |
-| Receive-band noise at 80 MHz offset at full output, estimate from .noise (extracted core) | tt, slow, fast | -158.5 | -157.4 | -156.6 | at most -148 | 8.585 | dBc/Hz | extracted core, release run of 9ce36af |
-| Receive-band noise, stretch | tt, slow, fast, stretch | -158.5 | -157.4 | -156.6 | at most -155 | 1.585 | dBc/Hz | extracted core, release run of 9ce36af |
-| Gain step from 1 to 2 active units | tt, slow, fast | 6.174 | 6.174 | 6.177 | at least 5.5, at most 6.5 | 0.323 | dB | extracted core, release run of 9ce36af |
-| Gain step from 2 to 4 active units | tt, slow, fast | 6.286 | 6.337 | 6.360 | at least 5.5, at most 6.5 | 0.140 | dB | extracted core, release run of 9ce36af |
-| Gain step from 4 to 8 active units | tt, slow, fast | 6.431 | 6.578 | 6.682 | at least 5.5, at most 6.5 | -0.182 | dB | extracted core, release run of 9ce36af |
-| Gain range from 1 to 8 active units | tt, slow, fast | 18.89 | 19.09 | 19.22 | at least 17.5, at most 18.5 | -0.717 | dB | extracted core, release run of 9ce36af |
-| Image at maximum gain, every mismatch sample, before trim | tt, 20 mismatch samples | -59.33 | -47.10 | -37.25 | at most -28 | 9.245 | dBc | extracted core, release run of 9ce36af |
-| Image, stretch | tt, 20 mismatch samples, stretch | -59.33 | -47.10 | -37.25 | at most -35 | 2.245 | dBc | extracted core, release run of 9ce36af |
-| LO leakage at maximum power, every mismatch sample, before trim | tt, 20 mismatch samples | -59.81 | -49.69 | -38.42 | at most -35 | 3.420 | dBc | extracted core, release run of 9ce36af |
-| Counter-intermodulation at LO minus three times the tone | tt, slow, fast | -51.59 | -50.32 | -48.10 | at most -40 | 8.095 | dBc | extracted core, release run of 9ce36af |
-| Whole-circuit supply power at maximum gain | tt | 66.92 | 66.92 | 66.92 | at most 80 | 13.08 | mW | extracted core, release run of 9ce36af |
-| Beta-multiplier bias start-up after the supply ramp | tt, slow, fast | 64.36 | 69.65 | 91.15 | at most 2000 | 1908.9 | ns | schematic, release run of 9ce36af |
-| Model output power against the transistors, worst gain setting | tt, slow, fast | 0.066 | 0.091 | 0.106 | at most 0.5 | 0.394 | dB | model against the extracted core, release run of 9ce36af |
+| Output power at maximum gain, full-scale tone, into 50 ohm (extracted core) | tt, slow, fast | -2.364 | -1.556 | -1.336 | at least -6 | 3.636 | dBm | extracted core, CI run of edadebc |
+| Whole circuit on transistors, wanted sideband at the typical corner | tt | -1.556 | -1.556 | -1.556 | at least -6 | 4.444 | dBm | extracted core, CI run of edadebc |
+| Receive-band noise at 80 MHz offset at full output, estimate from .noise (extracted core) | tt, slow, fast | -158.4 | -157.3 | -156.4 | at most -148 | 8.367 | dBc/Hz | extracted core, CI run of edadebc |
+| Receive-band noise, stretch | tt, slow, fast, stretch | -158.4 | -157.3 | -156.4 | at most -155 | 1.367 | dBc/Hz | extracted core, CI run of edadebc |
+| Gain step from 1 to 2 active units | tt, slow, fast | 6.022 | 6.024 | 6.041 | at least 5.5, at most 6.5 | 0.459 | dB | extracted core, CI run of edadebc |
+| Gain step from 2 to 4 active units | tt, slow, fast | 6.009 | 6.030 | 6.046 | at least 5.5, at most 6.5 | 0.454 | dB | extracted core, CI run of edadebc |
+| Gain step from 4 to 8 active units | tt, slow, fast | 5.945 | 6.026 | 6.100 | at least 5.5, at most 6.5 | 0.400 | dB | extracted core, CI run of edadebc |
+| Gain range from 1 to 8 active units | tt, slow, fast | 17.99 | 18.08 | 18.17 | at least 17.5, at most 18.5 | 0.332 | dB | extracted core, CI run of edadebc |
+| Image at maximum gain, every mismatch sample, before trim | tt, 20 mismatch samples | -65.51 | -47.33 | -38.00 | at most -28 | 9.999 | dBc | extracted core, CI run of edadebc |
+| Image, stretch | tt, 20 mismatch samples, stretch | -65.51 | -47.33 | -38.00 | at most -35 | 2.999 | dBc | extracted core, CI run of edadebc |
+| LO leakage at maximum power, every mismatch sample, before trim | tt, 20 mismatch samples | -66.53 | -49.14 | -41.22 | at most -35 | 6.221 | dBc | extracted core, CI run of edadebc |
+| Counter-intermodulation at LO minus three times the tone | tt, slow, fast | -51.80 | -51.15 | -48.82 | at most -40 | 8.823 | dBc | extracted core, CI run of edadebc |
+| Whole-circuit supply power at maximum gain | tt | 66.98 | 66.98 | 66.98 | at most 80 | 13.02 | mW | extracted core, CI run of edadebc |
+| Beta-multiplier bias start-up after the supply ramp | tt, slow, fast | 64.53 | 64.53 | 70.04 | at most 2000 | 1930.0 | ns | schematic, CI run of edadebc |
+| Cascode-gate pump start from rest after the LO starts: vcasc settled within 10 mV of its running level with the stack feed in control | tt, slow, fast | 147.8 | 223.7 | 533.7 | at most 2000 | 1466.3 | ns | schematic, CI run of edadebc |
+| Model output power against the transistors, worst gain setting | tt, slow, fast | 0.025 | 0.034 | 0.044 | at most 0.5 | 0.456 | dB | model against the extracted core, CI run of edadebc |
 
 ![Output spectrum](spectrum.png)
 
@@ -87,20 +88,21 @@ The table comes from the release run, `signoff run signoff/upconverter.toml --re
 
 ![Noise estimate by term](noise.png)
 
-Two rows miss, both on the gain steps of the extracted core: the step from 4 to 8 units reads 6.58 and 6.68 dB at tt and fast (limit 6 +- 0.5 dB), and the range reads 18.89 to 19.22 dB (limit 18 +- 0.5 dB), while the schematic meets both at 5.99 and 18.00 dB. The output a unit grows as units are added, because enabled and disabled segments load the output differently even in a frozen LO state, and the switching into the balun adds as much again. The model built from the loaded switching runs reproduces this within 0.11 dB, and the eight trials recorded in doc/failures.rst found no drawn fix. Both rows stand in signoff/pending.
+Every row holds at every corner. The gain steps hold on the extracted core because the cascodes' drain and source metal no longer run side by side: at 10 fF a unit that coupling made the output a unit grow with the number of units, and the range read 18.89 to 19.22 dB at the release run of 9ce36af. The narrowest margin is the range's 0.33 dB at fast.
 
-Other figures of the release run at tt, slow and fast (tone bench, extracted core):
+Other figures of the CI run at tt, slow and fast (tone bench, extracted core; pump bench, schematic):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Transconductor margin at the crest, margin_gm_mv | 123 | 135 | 135 |
-| Cascode margin at the trough, margin_casc_mv | 181 | 117 | 232 |
+| Transconductor margin at the crest, margin_gm_mv | 115 | 129 | 122 |
+| Cascode margin at the trough, margin_casc_mv | 203 | 108 | 267 |
 | Peak modulation index | 0.47 | 0.46 | 0.45 |
 | vcm (V) | 0.621 | 0.718 | 0.537 |
-| vcasc (V) | 1.637 | 1.719 | 1.590 |
-| Change of vcasc over the record, dvcasc_mv | 1.45 | 2.46 | 0.91 |
-| Worst voltage across the transconductor (V) | 1.212 | 1.111 | 1.320 |
-| vdd and vddhv power (mW) | 30.8, 36.1 | 23.0, 29.3 | 39.9, 41.2 |
+| vcasc (V) | 1.622 | 1.709 | 1.569 |
+| Change of vcasc over the record, dvcasc_mv | 0.05 | 0.48 | 0.46 |
+| Worst voltage across the transconductor (V) | 1.211 | 1.111 | 1.319 |
+| vdd and vddhv power (mW) | 31.0, 36.0 | 23.2, 29.3 | 40.1, 41.0 |
+| Cascode gate settled after the LO starts from rest, pump_ns | 224 | 534 | 148 |
 
 ## Real-number model
 
@@ -118,34 +120,34 @@ The gain bench writes the model's parameters at each corner from block simulatio
 
 | Corner | Model at 1, 2, 4, 8 units (dBm) | Transistors (dBm) | model_error_db | Model image, LO, counter-IM at 8 units (dBc) | Model noise floor (dBc/Hz) |
 |---|---|---|---|---|---|
-| tt | -20.26, -14.08, -7.73, -1.08 | -20.26, -14.09, -7.75, -1.17 | 0.091 | -107.5, -61.9, -52.4 | -158.7 |
-| slow | -21.24, -15.05, -8.75, -2.24 | -21.24, -15.06, -8.78, -2.35 | 0.107 | -105.6, -61.9, -53.3 | -159.3 |
-| fast | -19.75, -13.57, -7.20, -0.47 | -19.75, -13.58, -7.22, -0.53 | 0.066 | -117.9, -61.6, -52.2 | -157.9 |
+| tt | -19.64, -13.62, -7.58, -1.52 | -19.64, -13.61, -7.58, -1.55 | 0.034 | -109.6, -63.6, -52.2 | -158.0 |
+| slow | -20.37, -14.32, -8.31, -2.32 | -20.36, -14.32, -8.31, -2.36 | 0.045 | -106.7, -63.5, -53.2 | -158.7 |
+| fast | -19.51, -13.49, -7.43, -1.31 | -19.50, -13.48, -7.43, -1.34 | 0.025 | -121.1, -63.4, -51.9 | -157.1 |
 
-The model's figures are from the release run's gain bench, model against the extracted core, and model_agreement holds them to 0.5 dB. Its image is that of the nominal circuit, with no mismatch, and its noise floor leaves out the LO chains' jitter, which the noise bench adds (-165.3 dBc/Hz at tt). Its counter-IM is 2 dB below the tone bench's. The model takes its third-order term from the frozen DC curve alone, and what the switching and the output swing add to it has not been separated. With the planted fault segment2_one_unit, the model's step from 2 to 4 units reads 3.80 dB against 6.35 dB, as the transistors' does (doc/design_review.rst, "Model and planted faults").
+The model's figures are from the CI run's gain bench, model against the extracted core, and model_agreement holds them to 0.5 dB. Its image is that of the nominal circuit, with no mismatch, and its noise floor leaves out the LO chains' jitter, which the noise bench adds (-165.3 dBc/Hz at tt). Its counter-IM is 1.1 dB below the tone bench's at tt. The model takes its third-order term from the frozen DC curve alone, and what the switching and the output swing add to it has not been separated. With the planted fault segment2_one_unit, the model's step from 2 to 4 units reads 3.52 dB against 6.04 dB (faults check of the CI run), as the transistors' does (doc/design_review.rst, "Model and planted faults").
 
 ## Records from the model
 
-Runs too long for CI use the model with the parameters that the gain bench wrote at tt in the release run.
+Runs too long for CI use the model with the parameters that the gain bench wrote at tt in the CI run of edadebc.
 
 `make linearity` sweeps the full-scale tone from 20 dB below to 3 dB above full scale at 8 units (build/linearity/linearity.txt):
 
 | Baseband level (dB of full scale) | -20 | -10 | -6 | -3 | 0 | +1 | +2 | +3 |
 |---|---|---|---|---|---|---|---|---|
-| Output power (dBm), model | -21.02 | -11.03 | -7.04 | -4.05 | -1.08 | -0.10 | 0.88 | 1.85 |
-| Compression (dB), model | 0.001 | 0.006 | 0.015 | 0.031 | 0.062 | 0.078 | 0.100 | 0.127 |
-| Counter-IM (dBc), model | -92.8 | -72.7 | -64.7 | -58.6 | -52.4 | -50.3 | -48.1 | -46.0 |
+| Output power (dBm), model | -21.46 | -11.46 | -7.47 | -4.49 | -1.52 | -0.54 | 0.44 | 1.41 |
+| Compression (dB), model | 0.001 | 0.006 | 0.015 | 0.031 | 0.063 | 0.080 | 0.101 | 0.129 |
+| Counter-IM (dBc), model | -92.7 | -72.6 | -64.5 | -58.4 | -52.2 | -50.1 | -48.0 | -45.8 |
 
-The tone bench at tt reads -1.18 dBm and -50.3 dBc at full scale (transistors, extracted core), 0.09 dB below and 2.0 dB above the model. Compression stays at 0.13 dB at 3 dB past full scale. The model's fifth-order curve puts its input 1 dB compression point 10.7 dB above full scale (8.7 dBm out), far outside the swept range, so that figure describes the polynomial and not the circuit, whose modulation index reaches 1 near twice full scale. The gain bench fits the curve to its DC sweep of +-0.15 V differential, 2.5 dB below full scale. A copy of that deck swept to +-0.3 V at tt (run by hand at commit 706b727) fits c3 = -0.2295 against -0.2297 per V^2 and gives the same compression and counter-IM within 0.07 dB at 3 dB past full scale, so the sweep's range moves none of these figures.
+The tone bench at tt reads -1.56 dBm and -51.2 dBc at full scale (transistors, extracted core, CI run), 0.03 dB below and 1.1 dB above the model. Compression stays at 0.13 dB at 3 dB past full scale. The model's fifth-order curve puts its input 1 dB compression point 10.6 dB above full scale (8.2 dBm out), far outside the swept range, so that figure describes the polynomial and not the circuit, whose modulation index reaches 1 near twice full scale. The gain bench fits the curve to its DC sweep of +-0.15 V differential, 2.5 dB below full scale. A copy of that deck swept to +-0.3 V at tt (run by hand at commit 706b727) fits c3 = -0.2295 against -0.2297 per V^2 and gives the same compression and counter-IM within 0.07 dB at 3 dB past full scale, so the sweep's range moves none of these figures.
 
 `make spectrum` drives the model at 8 units with QPSK at 1.2288 Mcps, shaped by a raised cosine of rolloff 0.2, with its level set so that 1 in 10^4 of the I and Q samples passes full scale (0.0975 V rms differential), over 2^20 samples with the noise on (build/spectrum/acpr.txt, model result):
 
 | Figure | Lower | Upper |
 |---|---|---|
-| ACPR at 885 kHz in 30 kHz (dBc) | -73.4 | -73.4 |
-| ACPR at 1.98 MHz in 30 kHz (dBc) | -110.2 | -110.5 |
+| ACPR at 885 kHz in 30 kHz (dBc) | -73.3 | -73.3 |
+| ACPR at 1.98 MHz in 30 kHz (dBc) | -109.5 | -109.8 |
 
-The channel power in 1.23 MHz is -4.33 dBm, and the floor 4 to 9 MHz off the LO reads -159.8 dBm/Hz, as the parameters set it. At 1.98 MHz the ratio is the noise floor's. The model has no memory, so these ratios hold only its third and fifth-order terms and its noise; the baseband filter's own distortion is outside the IP.
+The channel power in 1.23 MHz is -4.77 dBm, and the floor 4 to 9 MHz off the LO reads -159.5 dBm/Hz, as the parameters set it. At 1.98 MHz the ratio is the noise floor's. The model has no memory, so these ratios hold only its third and fifth-order terms and its noise; the baseband filter's own distortion is outside the IP.
 
 ## Power and noise budget
 
