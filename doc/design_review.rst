@@ -722,53 +722,54 @@ the LO used to start.
      - 0.0010
      - 0.0014
    * - tone: usb_dbm
-     - -3.96
-     - 0.47
-     - -0.20
-     - -3.14
+     - -3.94
+     - -0.06
+     - -0.60
+     - -3.32
    * - tone: cim3_dbc
-     - -47.2
-     - -45.8
-     - -42.6
-     - -48.1
+     - -48.0
+     - -53.3
+     - -45.5
+     - -48.8
    * - tone: margin_gm_mv, margin_casc_mv
-     - 121, 106
-     - 120, **-5.9**
-     - 128, **-28.3**
-     - 133, 411
+     - 111, 115
+     - 112, **16.8**
+     - 121, **-23.3**
+     - 121, 424
    * - tone: index_peak, dvcasc_mv
-     - 0.46, 1.92
-     - 0.48, 0.54
-     - 0.44, 1.65
-     - 0.48, **2.51**
+     - 0.46, 0.20
+     - 0.48, 0.50
+     - 0.44, 0.29
+     - 0.48, 0.89
    * - tone: stress_gm_v (vdd max 1.32 V)
      - 1.096
      - **1.330**
-     - 1.116
-     - 1.319
+     - 1.115
+     - 1.318
    * - tone: lo_dbc, image_dbc, no mismatch
-     - -59.7, -95.6
-     - -63.3, -89.6
-     - -60.8, -82.9
-     - -61.4, -84.7
+     - -61.5, -90.7
+     - -65.1, -97.5
+     - -63.7, -95.3
+     - -63.1, -86.5
    * - tone: supply_mw
-     - 49.5
-     - 76.7
-     - 58.2
-     - 72.5
+     - 49.6
+     - 76.9
+     - 58.3
+     - 72.6
 
 Every row of the specification holds at the four crossings. Some design
 targets do not, and they stand in the pending list. The cascode's margin at
-the output trough falls to -5.9 and -28.3 mV where vddhv is 1.35 V and the
+the output trough falls to 16.8 and -23.3 mV where vddhv is 1.35 V and the
 transconductance is highest (ff at -30 C, and ss with bcs passives), because
-the output swings past the 0.35 V of the plan (usb_dbm 0.47 and -0.20) while
-vcasc, referenced to ground, sits high at the slow process. Counter-IM there
-reads -45.8 and -42.6 dBc, inside the specification's -40 dBc but past the
--46 dBc that the design keeps elsewhere. The transconductor sees 1.330 V
-between two terminals at ff and -30 C, 10 mV over vdd max, and vcasc moves
-2.51 mV over the record at ff with wcs passives. Runs: bias at commit
+the output swings past the 0.35 V of the plan (usb_dbm -0.06 and -0.60)
+while vcasc, referenced to ground, sits high at the slow process. Counter-IM
+there reads -53.3 and -45.5 dBc, inside the specification's -40 dBc but at
+ss with bcs passives past the -46 dBc that the design keeps elsewhere. The
+transconductor sees 1.330 V between two terminals at ff and -30 C, 10 mV
+over vdd max, inside the kit's 1.6 V. Runs: bias at commit
 54573a1, lo at commit e84626f, segments at commit e18748e, startup at commit
-ecbcdd9 and tone at commit 99dbea0 (both with the isolated-well pump), each
+ecbcdd9 and tone at commit 0bee04d (the cascode metal and the pump as in the
+CI run of edadebc), each
 with `signoff sim signoff/records/CONFIG.toml BENCH --corner C --samples 0`,
 and the pump bench at commit 58bcd61, after the pump's rest switch, clamp
 and wells changed.
