@@ -5,7 +5,7 @@ Cascode gate pump start with the LO, from the settled bias
 
 * The bias has settled and the LO is stopped at the operating point, as at
 * the end of every start-up case, and the LO starts through its sources'
-* delay. 700 ns of LO cover the slowest start seen (about 390 ns at slow).
+* delay. 700 ns of LO cover the slowest start seen (about 530 ns at slow).
 .param t_lo=10n tlo=0.5n t_end=710n
 
 * supplies and enable

@@ -477,8 +477,8 @@ plan:
        is high and off with its gate at vpump while running.
      - Built with two changes from the pump's own review (rows 34 and 39):
        its gate is released only while vpump stands above vddhv, and its
-       well follows the higher of the two. Pump bench, commit 58bcd61:
-       xprep's junctions at most 0.10, 0.06 and 0.14 V forward at tt, slow
+       well follows the higher of the two. Pump bench, CI run of edadebc:
+       xprep's junctions at most 0.10, 0.07 and 0.14 V forward at tt, slow
        and fast from rest.
    * - 33
      - Every static gate's edge kicks its output past its rail through the

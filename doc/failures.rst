@@ -615,7 +615,7 @@ ground, and xclamp is 250 um. The records benches at commit 58bcd61 read:
      - 4.6
    * - Worst across an sg13_lv device, both restarts (V)
      - 1.292
-     - 1.233
+     - 1.232
      - 1.408
    * - vddhv collapse in 10 ns: stop rises after (ns)
      - 9.1
@@ -693,13 +693,14 @@ and after the first LO period:
        (trial on a copy)
      - 0.44
      - 0.15
-   * - One shared well held at the highest of the four nodes (built)
-     - 0.65, 0.54, 0.66 (tt, slow, fast)
-     - 0.13, 0.09, 0.21
+   * - One shared well held at the highest of the four nodes (built, CI
+       run of edadebc)
+     - 0.65, 0.55, 0.66 (tt, slow, fast)
+     - 0.13, 0.10, 0.21
 
 The wells that followed the higher of a node and vpump fell back to vpump
 every cycle and forward-biased by 0.40 V at fast while vpump was still low,
 so the built well holds the highest node, which a node of the other doubler
 keeps at its top while one doubler's nodes cross. The first lone edge still
-forward-biases 0.54 to 0.66 V, and 0.65 to 0.73 V at a restart, against the
+forward-biases 0.55 to 0.66 V, and 0.65 to 0.73 V at a restart, against the
 0.3 V that the design keeps, and stays on the pending list.

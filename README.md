@@ -163,6 +163,6 @@ Other figures of the CI run, per corner (tt, slow, fast), tone bench on the extr
 
 Every device was rated by the kit's own safe operating area: the tone, pump and vddhv collapse decks at fast with .param SWSOA=1 (commit 58bcd61), with each flagged device's terminal voltages read at the saved time points, because the kit also flags Newton iterates. No sg13_lv device sees more than 1.41 V between two terminals (the pump clock gates' edges; the kit's limit is 1.6 V) and no sg13_hv device more than 2.52 V on its gate or channel (3.0 V). The hv model card's 1.6 V from drain or source to bulk is passed by the output cascodes' drains (1.97 V) and the pump's hv devices on vpump (2.52 V); the SG13G2 process specification (sections HV-NMOS and HV-PMOS) gives those junctions at least 12 V of breakdown. The records benches of the pump (`make records`) are listed in doc/design_review.rst with their figures: the restart with vcasc under 1 mV at every corner, the 10 ns vddhv collapse with vcasc under 5 uV and the rail at leakage 100 ns later, and the feed loop's step response.
 
-What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's transfer switches on the first edge after a start (0.54 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d), and a tool row on signoff's labelling of the extracted rows as schematic.
+What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's transfer switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d), and a tool row on signoff's labelling of the extracted rows as schematic.
 
 The CI run, `.ci/run` with an empty HOME in a clean clone of commit edadebc with ../shared beside it, exited 0 in 28.8 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (230 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 18.6 minutes and its four planted faults 9.2 minutes. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
