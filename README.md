@@ -165,4 +165,4 @@ Every device was rated by the kit's own safe operating area: the tone, pump and 
 
 What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's transfer switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d), and a tool row on signoff's labelling of the extracted rows as schematic.
 
-The CI run, `.ci/run` with an empty HOME in a clean clone of commit edadebc with ../shared beside it, exited 0 in 28.8 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (230 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 18.6 minutes and its four planted faults 9.2 minutes. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
+The CI run, `.ci/run` with an empty HOME in a clean clone of commit edadebc with ../shared beside it, exited 0 in 28.8 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (230 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 18.6 minutes and its four planted faults 9.2 minutes. A second clean-clone run of commit 552ed2b, which changes only documents, pending rows and comments, read the same figures, passed the same way and took 25.5 minutes on the same machine (spec 18.2 minutes, faults 6.1 minutes). The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
