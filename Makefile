@@ -63,7 +63,7 @@ ci: test coupling
 	@echo "== signoff/pending"; cat signoff/pending
 	@$(MAKE) --no-print-directory signoff
 
-sim: extract
+sim: extract model
 	signoff sim signoff/upconverter.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 clean:
@@ -107,7 +107,7 @@ MODEL_LOG := build/signoff/upconverter.sim.model/spec/model/tt/command.log
 
 .PHONY: model-steps
 
-model-steps:
+model-steps: model
 	rm -f $(MODEL_LOG)
 	signoff sim signoff/upconverter.toml model --corner tt --samples 0
 	tclsh tcl/model_steps.tcl $(MODEL_LOG)

@@ -19,7 +19,10 @@ kab lpa lpb 0.6
 kas lpa ls 0.716                          ; whole primary to secondary k = 0.716 x sqrt(2 / 1.6) = 0.8
 kbs lpb ls 0.716
 
-* tuning, with the IP's own 0.6 pF differential output capacitance
-xcp p n cap_cmim w=12.9u l=12.9u          ; 0.25 pF
+* tuning: with the extracted core's output admittance at 8 units (0.69 pF
+* and 245 uS differential, gain bench's block runs at tt) the primary
+* resonates at fLO + fbb; the 0.25 pF drawn for the planned 0.6 pF put it at
+* 1969 MHz
+xcp p n cap_cmim w=10.6u l=10.6u          ; 0.17 pF
 xcs rf gnd cap_cmim w=37.9u l=37.9u       ; 2.15 pF
 .ends balun

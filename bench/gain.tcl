@@ -134,6 +134,9 @@ puts [format "model_error_db = %.4f" $worst]
 dict for {name value} $model {
     puts [format "%s = %.4f" $name $value]
 }
+dict for {name value} $network {
+    puts [format "%s = %.4f" $name $value]
+}
 foreach key $params::keys {
     puts [format "param_%s = %.6g" $key [dict get $values $key]]
 }

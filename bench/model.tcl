@@ -36,6 +36,9 @@ if {[catch run_model message]} {
 dict for {name value} $model {
     puts [format "%s = %.4f" $name $value]
 }
+dict for {name value} $network {
+    puts [format "%s = %.4f" $name $value]
+}
 foreach key $params::keys {
     puts [format "param_%s = %.6g" $key [dict get $values $key]]
 }

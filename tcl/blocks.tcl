@@ -89,21 +89,53 @@ proc switching_deck {copy pins} {
     return [block_deck "Up-converter switching with DC baseband, copy $copy" $body $control]
 }
 
-# Loaded switching: the same with the balun and 50 ohm at each setting.
-# Over the frozen output network this adds what the switching does to the
-# IP's output impedance, which grows with the swing and so with the units.
-proc loaded_deck {units} {
-    global design record_start record_stop half
-    set copy l$units
-    set body [params::copy_lines $design $copy -units $units -lo run -dc [list $half -$half 0 0] -output balun]
+# Output admittance: the IP with its LO running and its baseband at the DC
+# operating point, no balun, the outputs driven around vddhv at fLO + fbb
+# with the swing of the setting: the plan's port table gives +-0.35 V a pin
+# at 8 units, and fewer units swing in proportion. The current that the
+# drive sends in over one baseband period, against the drive's voltage,
+# gives the admittance that the switching IP sets beside the balun.
+set swing_8 0.7
+set admittance_start 5e-9
+proc admittance_deck {units} {
+    global design fusb fbb swing_8 admittance_start
+    set copy y$units
+    set peak [expr {$swing_8 * $units / 8.0}]
+    set body [params::copy_lines $design $copy -units $units -lo run -output drive -drive [list $peak $fusb]]
     lappend body ".ic v(x$copy.xcasc.vpump)={vddhv+0.8*vdd}"
+    set stop [expr {$admittance_start + 1.0 / $fbb}]
     set control [list \
-        "save v(rf_$copy)" \
-        "tran 1p $record_stop [expr {$record_start - 0.5e-9}] 5p" \
-        "linearize v(rf_$copy)" "let v_load = v(rf_$copy)" \
+        "save v(outp_$copy) v(outn_$copy) i(vprobep_$copy) i(vproben_$copy)" \
+        "tran 1p $stop [expr {$admittance_start - 0.5e-9}] 5p" \
+        "linearize v(outp_$copy) v(outn_$copy) i(vprobep_$copy) i(vproben_$copy)" \
+        "let v_out = v(outp_$copy) - v(outn_$copy)" \
+        "let i_out = (i(vprobep_$copy) - i(vproben_$copy)) / 2" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
-        "wrdata loaded_$units.dat v_load"]
-    return [block_deck "Up-converter switching into the balun with DC baseband at $units units" $body $control]
+        "wrdata admittance_$units.dat v_out i_out"]
+    return [block_deck "Up-converter output admittance at $units units, LO running, outputs driven" $body $control]
+}
+
+# Balun alone: 50 ohm on the secondary, the centre tap on vddhv and a
+# differential test current into the primary, at fLO + fbb, at fLO + 80 MHz
+# and swept for the primary's resonance
+set balun_sweep {1.8e9 2.3e9 501}
+proc balun_deck {} {
+    global fusb fout balun_sweep
+    set body [list "vct_b ct_b 0 {vddhv}" "xbal_b p_b n_b ct_b rf_b 0 balun" "rload_b rf_b 0 50" \
+        "itest_b n_b p_b dc 0 ac 1"]
+    set control {}
+    foreach {suffix freq} [list {} $fusb _rx $fout] {
+        lappend control "ac lin 1 $freq $freq" \
+            "let z11${suffix}_re = real(v(p_b) - v(n_b))" "let z11${suffix}_im = imag(v(p_b) - v(n_b))" \
+            "let z21${suffix}_re = real(v(rf_b))" "let z21${suffix}_im = imag(v(rf_b))" \
+            "print z11${suffix}_re z11${suffix}_im z21${suffix}_re z21${suffix}_im"
+    }
+    lassign $balun_sweep low high points
+    lappend control "ac lin $points $low $high" \
+        "let z11_re = real(v(p_b) - v(n_b))" "let z11_im = imag(v(p_b) - v(n_b))" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+        "wrdata balun.dat z11_re z11_im"
+    return [block_deck "Output balun alone, loaded by 50 ohm" $body $control]
 }
 
 # Frozen transconductance: each setting in both LO_I states with a 1 V
@@ -138,27 +170,6 @@ proc curve_deck {held} {
     return [block_deck "Up-converter frozen large-signal curve at 8 units" $body $control]
 }
 
-# Output network: balun and 50 ohm with the IP attached at each setting,
-# a differential test current at the outputs
-proc network_deck {held} {
-    global design flo fusb fout
-    set body {}
-    set control {}
-    foreach units {1 2 4 8} {
-        lappend body {*}[params::copy_lines $design z$units -units $units -lo {1 0} -output balun -held $held]
-    }
-    lappend control "ac lin 1 $fusb $fusb"
-    foreach units {1 2 4 8} {
-        lappend control "let zt_$units = mag(v(rf_z$units))" "print zt_$units"
-    }
-    lappend control "ac lin 1 $flo $flo"
-    foreach units {1 2 4 8} {
-        lappend control "let zt_lo_$units = mag(v(rf_z$units))" "print zt_lo_$units"
-    }
-    lappend control "ac lin 1 $fout $fout" "let zt_rx = mag(v(rf_z8))" "print zt_rx"
-    return [block_deck "Up-converter output network at each setting" $body $control]
-}
-
 # Noise floor: .noise in the four frozen LO states at 8 units, on one
 # linear sweep that holds fLO + 80 MHz and every frequency that the
 # switching folds onto it. Gate-path noise from the source resistors is
@@ -185,29 +196,35 @@ proc floor_deck {copy levels held} {
     return [block_deck "Up-converter frozen LO state $copy, output noise" $body $control]
 }
 
+# The line at freq over the record window from start to the end of a run
+proc record_phasor {time values freq start stop} {
+    set step [expr {([lindex $time end] - [lindex $time 0]) / ([llength $time] - 1)}]
+    set count [expr {round(($stop - $start) / $step)}]
+    set first [expr {[llength $time] - 1 - $count}]
+    if {$first < 0 || abs([lindex $time $first] - $start) > $step / 2.0} {
+        error [format "record starts at %.4g s, not at %.4g s" [lindex $time [expr {max($first, 0)}]] $start]
+    }
+    return [tone::dft [lrange $values $first end-1] $step $freq $count]
+}
+
 # LO fundamental over the record window of a switching run
 proc lo_phasor {time values} {
     global flo record_start record_stop
-    set step [expr {([lindex $time end] - [lindex $time 0]) / ([llength $time] - 1)}]
-    set count [expr {round(($record_stop - $record_start) / $step)}]
-    set first [expr {[llength $time] - 1 - $count}]
-    if {$first < 0 || abs([lindex $time $first] - $record_start) > $step / 2.0} {
-        error [format "switching record starts at %.4g s, not at %.4g s" [lindex $time [expr {max($first, 0)}]] $record_start]
-    }
-    return [tone::dft [lrange $values $first end-1] $step $flo $count]
+    return [record_phasor $time $values $flo $record_start $record_stop]
 }
 
 # Runs every block deck: the switching runs first, because the frozen
-# states hold the pump rail at the mean of the +v run. Fills block_logs and
-# switching_logs.
+# states hold the pump rail at the mean of the +v run; the admittance and
+# balun runs go on beside both. Fills block_logs and switching_logs.
 proc run_blocks {} {
     global switching_cases noise_states switching_logs block_logs
+    set later [dict create balun [launch balun [balun_deck]]]
+    foreach units {1 2 4 8} {
+        dict set later admittance_$units [launch admittance_$units [admittance_deck $units]]
+    }
     set running {}
     foreach {copy pins} $switching_cases {
         dict set running switching_$copy [launch switching_$copy [switching_deck $copy $pins]]
-    }
-    foreach units {1 2 4 8} {
-        dict set running loaded_$units [launch loaded_$units [loaded_deck $units]]
     }
     set switching_logs {}
     dict for {name channel} $running {
@@ -218,8 +235,10 @@ proc run_blocks {} {
     set held [list xcasc.vpump $vpump]
     set running [dict create \
         transconductance [launch transconductance [transconductance_deck $held]] \
-        curve [launch curve [curve_deck $held]] \
-        network [launch network [network_deck $held]]]
+        curve [launch curve [curve_deck $held]]]
+    dict for {name channel} $later {
+        dict set running $name $channel
+    }
     foreach {copy levels} $noise_states {
         dict set running floor_$copy [launch floor_$copy [floor_deck $copy $levels $held]]
     }
@@ -229,9 +248,22 @@ proc run_blocks {} {
     }
 }
 
-# Model parameters from the block runs, written to model.params. Fills values.
+# The IP's output admittance at fLO + fbb from its run at that setting:
+# the drive's current over its voltage, over one baseband period
+proc admittance {units} {
+    global folder fusb fbb admittance_start
+    set table [tone::read_table [file join $folder admittance_$units.dat]]
+    set time [tone::column $table time]
+    set stop [expr {$admittance_start + 1.0 / $fbb}]
+    set voltage [record_phasor $time [tone::column $table v_out] $fusb $admittance_start $stop]
+    set current [record_phasor $time [tone::column $table i_out] $fusb $admittance_start $stop]
+    return [params::cdiv $current $voltage]
+}
+
+# Model parameters from the block runs, written to model.params. Fills
+# values, and network with the output network's figures at each setting.
 proc parameters {} {
-    global env argv0 folder flo fout offset record_start record_stop kmax noise_states block_logs values
+    global env argv0 folder flo fusb fout offset record_start record_stop kmax noise_states block_logs values network
     set values [dict create load_ohm 50.0 flo_hz $flo]
 
     # transconductance of each setting, (high - low) / 2 per volt
@@ -279,23 +311,33 @@ proc parameters {} {
     set values [dict merge $values [params::switching \
         [dict get $phasors tp] [dict get $phasors tn] [dict get $phasors tq] $frozen_current]]
 
-    # Output network: the frozen transimpedance at fLO + fbb, times what
-    # the loaded switching run adds over the frozen network at fLO
-    set names {zt_rx}
-    foreach units {1 2 4 8} {
-        lappend names zt_$units zt_lo_$units
+    # Output network from the balun alone and the IP's output admittance
+    # at each setting; no run of the IP into the balun enters
+    set names {}
+    foreach suffix {{} _rx} {
+        lappend names z11${suffix}_re z11${suffix}_im z21${suffix}_re z21${suffix}_im
     }
-    set network [noise::parse_values [dict get $block_logs network] $names network.log]
-    set conversion [params::cabs [params::cscale [params::csub [dict get $phasors tp] [dict get $phasors tn]] 0.5]]
-    foreach units {1 2 4 8} {
-        set table [tone::read_table [file join $folder loaded_$units.dat]]
-        set load [params::cabs [lo_phasor [tone::column $table time] [tone::column $table v_load]]]
-        set current [expr {$conversion * [dict get $totals $units] / [dict get $totals 8]}]
-        set loaded_zt [expr {$load / $current}]
-        dict set loaded $units $loaded_zt
-        dict set values zt_${units}_ohm [expr {[dict get $network zt_$units] * $loaded_zt / [dict get $network zt_lo_$units]}]
+    set balun [noise::parse_values [dict get $block_logs balun] $names balun.log]
+    foreach suffix {{} _rx} {
+        set z11$suffix [list [dict get $balun z11${suffix}_re] [dict get $balun z11${suffix}_im]]
+        set z21$suffix [list [dict get $balun z21${suffix}_re] [dict get $balun z21${suffix}_im]]
     }
-    dict set values zt_rx_ohm [dict get $network zt_rx]
+    set table [tone::read_table [file join $folder balun.dat]]
+    set swept {}
+    foreach f [tone::column $table frequency] re [tone::column $table z11_re] im [tone::column $table z11_im] {
+        lappend swept $f [list $re $im]
+    }
+    set network [dict create]
+    foreach units {1 2 4 8} {
+        set y [admittance $units]
+        dict set values zt_${units}_ohm [params::cabs [params::transimpedance $z11 $z21 $y]]
+        dict set network network_g_${units}_us [expr {[lindex $y 0] * 1e6}]
+        dict set network network_c_${units}_ff [expr {[lindex $y 1] / (2.0 * $params::pi * $fusb) * 1e15}]
+        dict set network network_resonance_${units}_mhz [expr {[params::resonance $swept $y $fusb] / 1e6}]
+        dict set admittances $units $y
+    }
+    set y_rx [params::admittance_at [dict get $admittances 8] $fusb $fout]
+    dict set values zt_rx_ohm [params::cabs [params::transimpedance $z11_rx $z21_rx $y_rx]]
 
     # noise floor
     set white_states {}

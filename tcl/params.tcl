@@ -29,12 +29,14 @@ proc params::node {port copy} {
 #   -dc {ip in qp qn} baseband pin offsets from vcm (V)
 #   -ac {ip in qp qn} AC magnitudes of the baseband sources, signed
 #   -output probe (AC ground through 0 V probes, (i_outp - i_outn) / 2 on
-#           node nout) or balun (balun, 50 ohm and a differential test current)
+#           node nout), balun (balun, 50 ohm and a differential test current)
+#           or drive (a differential sine of -drive {peak freq} around vddhv
+#           through the same probes, peak from outp to outn)
 #   -held {net value ...} IP nets held by a DC source
 #   -sweep 1 puts the I pins at +-v(sweep) / 2 around vcm, for a DC sweep
 proc params::copy_lines {design copy args} {
     variable settings
-    set options [dict merge {-units 8 -lo {0 0} -dc {0 0 0 0} -ac {0 0 0 0} -output probe -held {} -sweep 0} $args]
+    set options [dict merge {-units 8 -lo {0 0} -dc {0 0 0 0} -ac {0 0 0 0} -output probe -drive {} -held {} -sweep 0} $args]
     set flo [dict get $design flo]
     set lines {}
 
@@ -94,15 +96,32 @@ proc params::copy_lines {design copy args} {
     }
 
     # outputs
-    if {[dict get $options -output] eq "probe"} {
-        lappend lines "vprobep_$copy hvs_$copy [node outp $copy] 0"
-        lappend lines "vproben_$copy hvs_$copy [node outn $copy] 0"
-        lappend lines "hhalfp_$copy nhalf_$copy 0 vprobep_$copy 0.5"
-        lappend lines "hhalfn_$copy nout_$copy nhalf_$copy vproben_$copy -0.5"
-    } else {
-        lappend lines "xbal_$copy [node outp $copy] [node outn $copy] [node vddhv $copy] rf_$copy 0 balun"
-        lappend lines "rload_$copy rf_$copy 0 50"
-        lappend lines "itest_$copy [node outp $copy] [node outn $copy] dc 0 ac 1"
+    switch -- [dict get $options -output] {
+        probe {
+            lappend lines "vprobep_$copy hvs_$copy [node outp $copy] 0"
+            lappend lines "vproben_$copy hvs_$copy [node outn $copy] 0"
+            lappend lines "hhalfp_$copy nhalf_$copy 0 vprobep_$copy 0.5"
+            lappend lines "hhalfn_$copy nout_$copy nhalf_$copy vproben_$copy -0.5"
+        }
+        balun {
+            lappend lines "xbal_$copy [node outp $copy] [node outn $copy] [node vddhv $copy] rf_$copy 0 balun"
+            lappend lines "rload_$copy rf_$copy 0 50"
+            lappend lines "itest_$copy [node outp $copy] [node outn $copy] dc 0 ac 1"
+        }
+        drive {
+            if {[llength [dict get $options -drive]] != 2} {
+                error "a driven output needs -drive {peak freq}"
+            }
+            lassign [dict get $options -drive] peak freq
+            set half [expr {$peak / 2.0}]
+            lappend lines "vdrvp_$copy drvp_$copy hvs_$copy sin(0 $half $freq)"
+            lappend lines "vdrvn_$copy drvn_$copy hvs_$copy sin(0 [expr {-$half}] $freq)"
+            lappend lines "vprobep_$copy drvp_$copy [node outp $copy] 0"
+            lappend lines "vproben_$copy drvn_$copy [node outn $copy] 0"
+        }
+        default {
+            error "no output '[dict get $options -output]'"
+        }
     }
     return $lines
 }
@@ -136,6 +155,12 @@ proc params::cdiv {a b} {
     return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
 }
 
+proc params::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
 proc params::cabs {a} {
     lassign $a ar ai
     return [expr {hypot($ar, $ai)}]
@@ -145,6 +170,42 @@ proc params::carg_deg {a} {
     variable pi
     lassign $a ar ai
     return [expr {atan2($ai, $ar) * 180.0 / $pi}]
+}
+
+# Output network. The balun alone, loaded by 50 ohm, gives z11 (primary
+# voltage over a differential current into outp) and z21 (load voltage over
+# it); the IP in parallel with the primary takes y of that current. A
+# current i into the primary then gives i z21 / (1 + z11 y) on the load.
+proc params::transimpedance {z11 z21 y} {
+    return [cdiv $z21 [cadd {1.0 0.0} [cmul $z11 $y]]]
+}
+
+# The IP's output admittance at another frequency, as a conductance and a
+# capacitance: g + j b f / f0
+proc params::admittance_at {y f0 f} {
+    lassign $y g b
+    return [list $g [expr {$b * $f / $f0}]]
+}
+
+# Resonance of the primary with the IP attached: the frequency of the
+# largest |z11 / (1 + z11 y(f))| over a swept balun, points {f z11 ...}
+proc params::resonance {points y f0} {
+    set best {}
+    set peak -1.0
+    foreach {f z11} $points {
+        set z [cabs [cdiv $z11 [cadd {1.0 0.0} [cmul $z11 [admittance_at $y $f0 $f]]]]]
+        if {$z > $peak} {
+            set peak $z
+            set best $f
+        }
+    }
+    if {$best eq {}} {
+        error "no swept point of the balun"
+    }
+    if {$best == [lindex $points 0] || $best == [lindex $points end-1]} {
+        error [format "the primary peaks at the sweep's end, %.6g Hz" $best]
+    }
+    return $best
 }
 
 # Large-signal curve: least squares of i = b1 v + b3 v^3 + b5 v^5 over the

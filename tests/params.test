@@ -141,6 +141,22 @@ test copy-1 {a frozen copy at two units with a held net} -body {
         [lsearch -inline $lines {vheld_*}]
 } -result {{vg1_a g1x_a 0 {vdd}} {vg2_a g2x_a 0 0} {vin_a sin_a cm_a dc 0 ac 0.5 180} {vloip_a nloip_a 0 dc {vdd}} {vheld_xcasc_vpump_a xa.xcasc.vpump 0 dc 2.44}}
 
+test copy-3 {a driven copy sends a differential sine in through the probes} -body {
+    set design [dict create flo 2e9 subckt upconverter \
+        ports {vdd vddhv gnd en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm}]
+    set lines [params::copy_lines $design y4 -units 4 -lo run -output drive -drive {0.35 2.03125e9}]
+    list [lsearch -inline $lines {vdrvp_y4 *}] [lsearch -inline $lines {vdrvn_y4 *}] \
+        [lsearch -inline $lines {vprobep_y4 *}] [lsearch -inline $lines {xbal_*}]
+} -result {{vdrvp_y4 drvp_y4 hvs_y4 sin(0 0.175 2.03125e9)} {vdrvn_y4 drvn_y4 hvs_y4 sin(0 -0.175 2.03125e9)} {vprobep_y4 drvp_y4 outp_y4 0} {}}
+
+test copy-4 {a driven copy without its drive fails} -body {
+    params::copy_lines {flo 2e9 subckt upconverter ports {}} a -output drive
+} -returnCodes error -result {a driven output needs -drive {peak freq}}
+
+test copy-5 {an output that does not exist fails} -body {
+    params::copy_lines {flo 2e9 subckt upconverter ports {}} a -output open
+} -returnCodes error -result {no output 'open'}
+
 test copy-2 {a setting that does not exist fails} -body {
     params::copy_lines {flo 2e9 subckt upconverter ports {}} a -units 3
 } -returnCodes error -result {no setting of 3 units}
