@@ -37,8 +37,9 @@ layout-png: layout
 
 # Runs too long for CI, recorded in doc/design_review.rst: every block's
 # shortest bench and the whole circuit at the crossed corners, the segment
-# array's own bench there, then the supply and enable sequences and the
-# cascode-gate block, loop, restart and vddhv collapse benches
+# array's own bench there, then the supply and enable sequences, the
+# cascode-gate block, loop, restart and vddhv collapse benches, the LO
+# stopped in each state and the tone from rest
 CROSSINGS := slow_hot,fast_cold_low_hv,ss_bcs,ff_wcs
 records: extract
 	for bench in bias lo startup pump tone; do \
@@ -50,6 +51,8 @@ records: extract
 	signoff sim signoff/records/upconverter.toml casc_loop --corner tt,slow,fast --samples 0
 	signoff sim signoff/records/upconverter.toml casc_restart --corner tt,slow,fast --samples 0
 	signoff sim signoff/records/upconverter.toml casc_collapse --corner tt,slow,fast --samples 0
+	signoff sim signoff/records/upconverter.toml lo_stopped --corner tt,slow,fast --samples 0
+	signoff sim signoff/records/upconverter.toml tone_rest --corner tt,slow,fast --samples 0
 
 lock:
 	signoff lock

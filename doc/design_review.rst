@@ -622,11 +622,12 @@ of CI plants each fault in a copy. segment2_enable_g1,
 startup_injector_on_p and pump_clock_on_run are caught by rows of the
 specification, rerun at tt, slow and fast. segment2_one_unit is caught by an own test, `make
 model-steps`, which runs the model bench at tt (the gain bench's block runs
-and the model, without the whole-circuit tones) and fails when the model's
-step from 2 to 4 units leaves the specification's step bounds. Its rerun
+and the model, without the whole-circuit tones) and fails when one of the
+model's steps or its range leaves the specification's bounds. Its rerun
 costs about a third of one gain bench, where rerunning step_2_4 would cost
-three gain benches. The table gives what each read with and without the
-fault.
+three gain benches. The fault acts through the sources: its patch edits the
+schematic and the layout's slot list alike, and its build is `make extract`.
+The table gives what each read with and without the fault.
 
 .. list-table::
    :header-rows: 1
@@ -644,13 +645,12 @@ fault.
      - step_2_4 6.030, 6.009, 6.046 dB; model 6.037, 6.017, 6.051 dB
        (CI run of edadebc)
    * - segment2_one_unit
-     - segment 2 entered at one unit (k = 1) in the schematic, with its
-       extraction to match (a build script halves segment 2 in the merged
-       extraction)
-     - `make model-steps`: the model bench's model_step_2_4_db reads
-       3.799 dB at tt, out of 5.5 to 6.5 dB; the gain bench on the same copy reads
-       step_2_4 3.787 dB and model_error_db 0.068 (tt, a copy with the patch
-       and the build applied, commit 089941f)
+     - segment 2 entered at one unit (k = 1) in the schematic, and the
+       layout's slot list typed to match, so LVS matches the two
+     - `make model-steps`: the model's steps read 6.027, 3.526 and
+       7.472 dB and its range 17.02 dB at tt, the last three out of their
+       bounds (a copy with the patch applied and `make extract` run, the
+       sources of commit 6a0499c; mixer_path passed DRC and LVS there)
      - step_2_4 6.030 dB, model_step_2_4_db 6.037 dB at tt (CI run of
        edadebc, whose faults check read 3.518 dB with the fault)
    * - startup_injector_on_p

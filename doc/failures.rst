@@ -529,6 +529,61 @@ frozen network at fLO. The loaded run adds 0.51 dB at 8 units and -0.03 dB
 at 1 unit, and the model then reads within 0.1 dB of the transistors at
 every setting at tt (gain bench, extracted core).
 
+Model that copied the transistors' output level
+-----------------------------------------------
+The fix above scaled the model's transimpedance at each setting by a run of
+the whole IP into the balun with the LO running, and that run is the
+transistor result that the model is compared with: doubling the switching
+runs' currents and halving the 4-unit transconductance changed no model power
+at the fourth decimal (commit 825ed7f), so model_agreement measured nothing.
+The model now takes the output network from two block runs that hold no run
+of the IP into the balun: the balun alone, loaded by 50 ohm (AC, both
+windings), and the IP's output admittance at each setting from a run with its
+LO running, its baseband at the DC operating point and its outputs driven
+around vddhv at fLO + fbb with the setting's planned swing (tcl/blocks.tcl).
+Gain bench at tt on the extracted core, commit 6a0499c's sources before the
+balun was retuned: model_error_db 0.10 (0.07 at 8 units), steps 6.02 to
+6.03 dB against the transistors' 6.02 to 6.03 dB. The admittance reads
+292 uS and 667 fF at 1 unit, 245 uS and 686 fF at 8 units. A known RC at
+the outputs is found again within 0.1 % (tests/blocks.test), and the same
+run with 25 % more drive current moves the model's output at 8 units by what
+the changed transimpedance gives.
+
+Balun tuned for the planned output capacitance
+----------------------------------------------
+bench/balun.sp's primary tuning (0.25 pF) was set for the 0.6 pF that the
+plan gave the IP's output. With the extracted core attached, the admittance
+runs give 0.67 to 0.69 pF and the primary resonated at 1969 MHz at 8 units
+and 1984 MHz at 1 unit, 62 and 47 MHz below fLO + fbb (gain bench at tt,
+commit 6a0499c's sources with the old tuning); the wanted line sat on the
+resonance's upper slope, 0.2 dB down at 8 units, and the gain range read
+0.1 dB low because 8 units sat further off. The primary's tuning is now
+0.17 pF (cap_cmim 10.6 um square), and the resonance reads 2031 MHz at
+8 units and 2046 MHz at 1 unit. The same bench then read -1.33 dBm at
+8 units (-1.55 before) and a range of 18.18 dB (18.08 before).
+
+Planted fault through a generated file
+--------------------------------------
+segment2_one_unit entered segment 2 at one unit in the schematic, which the
+benches do not simulate, because both paths simulate the extraction, so a
+build script halved segment 2's devices in the generated, merged extraction.
+A fault must act through the project's sources. The patch now also types the
+layout's slot list with two half-unit slots of segment 2 where four belong,
+as a layout drawn to that schematic would have it, and the fault's build is
+`make extract`. On a copy with the patch, mixer_path passed DRC and LVS (the
+layout matches the slipped schematic), and `make model-steps` read
+3.53 dB from 2 to 4 units, 7.47 dB from 4 to 8 units and a range of
+17.02 dB. The build script is gone.
+
+Model steps held only from 2 to 4 units
+---------------------------------------
+`make model-steps` held only the model's step from 2 to 4 units, because the
+clean model's step from 4 to 8 units read 6.64 dB while the cascodes coupled
+each output line to its pair sources. With the cascode metal drawn apart the
+model's steps read 6.02, 6.03 and 6.08 dB and its range 18.13 dB at tt
+(`make model-steps`, commit 6a0499c), so the check now holds every step and
+the range to the specification's bounds, read from the limits file.
+
 Goal on a bench that no row uses
 --------------------------------
 The planted fault segment2_one_unit was first aimed at a goal on the model

@@ -63,8 +63,8 @@ proc sheet::read_values {path} {
 
 # What a bench simulated, from the cells that signoff wrote into its run
 # folder at tt: the project's extraction of mixer_path, or schematics only.
-# values.csv is not used for this, because it names every row's netlist
-# schematic.
+# values.csv names a row's netlist schematic whenever a block of the bench
+# is a schematic, which the other five blocks are in every bench here.
 proc sheet::source {run bench} {
     set path [file join $run spec $bench tt cells.spice]
     if {![file readable $path]} {

@@ -19,7 +19,7 @@ This is the transmit up-converter of a CDMA PCS handset transceiver, designed at
 
 ## Results
 
-The CI run, `.ci/run` in a clean clone of commit edadebc, gives these figures and ends with SIGNOFF PASS for both configurations. The whole-circuit benches simulate the project's extraction of mixer_path in both paths and every other block as a schematic (the extracted core); the start-up and pump benches are schematics of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
+The CI run, `.ci/run` in a clean clone of commit edadebc, gives these figures and ends with SIGNOFF PASS for both configurations. The whole-circuit benches run on the extracted core (mixer_path extracted, the other five blocks schematic): both paths simulate the project's extraction of mixer_path. The start-up and pump benches are schematics of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -76,15 +76,15 @@ When the pump is not pumping, an sg13_hv PMOS (xprep) holds vpump at vddhv, so t
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to about 530 ns to settle from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, and the tone bench prints the change of vcasc over its record.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Its primary tuning (0.17 pF) makes the primary resonate at fLO + fbb with the extracted core attached: the gain bench prints that resonance at each setting from its block runs, 2031 MHz at 8 units at tt (1973 and 2094 MHz at slow and fast, where the kit's MIM capacitors move with the passives' corner). Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to about 530 ns to settle from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, and the tone bench prints the change of vcasc over its record.
 
 The tone bench reads the transconductor's margins and current through shadow devices: copies of segment 4's pair A transconductors and cascode in the bench, whose terminals follow the real nets through VCVS copies. They need net voltages only, which the extracted path keeps, because mixer_path names pair A's drain and degeneration nets of each segment itself.
 
 | Bench | File | Prints |
 |---|---|---|
 | tone | bench/tone.sp, post bench/tone_post.tcl | usb_dbm, image_dbc, lo_dbc, cim3_dbc, supply_mw and per rail, vcm, crest_margin, margin_gm_mv, margin_casc_mv, index_peak, stress_gm_v, vpump, vcasc, dvcasc_mv, and the idle currents with the LO pins at 0 V |
-| gain | bench/gain.tcl | the tone at 1, 2, 4 and 8 units over half a baseband period, with the wanted line fitted among its neighbours: step_1_2_db, step_2_4_db, step_4_8_db, range_db; then the model's parameters from block runs at the same corner, the model's output at each setting and model_error_db, the worst difference from the transistors |
-| model | bench/model.tcl | the gain bench's block runs and the model alone, without the tones: the model's output at each setting and its steps. No row uses it, so signoff run leaves it out; `make model-steps` runs it at tt and holds model_step_2_4_db to the step bounds, the test that the planted fault segment2_one_unit fails |
+| gain | bench/gain.tcl | the tone at 1, 2, 4 and 8 units over half a baseband period, with the wanted line fitted among its neighbours: step_1_2_db, step_2_4_db, step_4_8_db, range_db; then the model's parameters from block runs at the same corner, the model's output at each setting and model_error_db, the worst difference from the transistors; the IP's output conductance and capacitance at each setting and the primary's resonance with it |
+| model | bench/model.tcl | the gain bench's block runs and the model alone, without the tones: the model's output at each setting and its steps. No row uses it, so signoff run leaves it out; `make model-steps` runs it at tt and holds the model's three steps and its range to the specification's bounds, the test that the planted fault segment2_one_unit fails |
 | noise | bench/noise.tcl | rx_dbc_hz and each term, an estimate from .noise over four frozen LO states with vpump held at the carrier run's mean |
 | bias | bench/bias.sp | vcm, the bias current of one position and the DC modulation index at full scale, one frozen LO state |
 | startup | bench/startup.sp | start_ns of the bias core, worst of fast and 1 ms ramps in either order and en toggled, with the LO stopped, and the worst forward bias of the pump's junctions in each case |
@@ -96,6 +96,8 @@ The tone bench reads the transconductor's margins and current through shadow dev
 | casc_restart (records) | bench/casc_restart.sp | en low for 200 ns while the LO runs, back high in either half of the LO period: vpump and vcasc at the restart, standby current, the worst voltage across each sg13_lv device, the pump's junctions |
 | casc_collapse (records) | bench/casc_collapse.sp | vddhv to 0 V in 10 ns with en high, the LO running and the pump settled: when stop rises, vcasc and the rail's current 100 ns later, the pump's junctions |
 | casc_loop (records) | bench/casc_loop.sp | the cascode gate feed loop: vcasc under a 10 uA load step once the pump has settled, its dip past the held level and its overshoot after the release |
+| lo_stopped (records) | bench/lo_stopped.tcl | the whole circuit at 8 units with en high, its LO run for 40 ns and then held low, high, frozen where a running LO stands, with the I pins both high or with the Q pins both low: the current from vdd and vddhv over the last 10 ns of LO and 1 us after the stop, vcasc and vpump then, and the worst ratio of a stopped current to the running one |
+| tone_rest (records) | bench/tone_rest.tcl | the tone bench from rest, without its .ic on vpump, over 24 baseband periods: the tone figures of the last period and the time from which each stays within 0.05 dB (power), 0.5 dB (dBc figures) or 1 % (supply) of it |
 
 ngspice has no periodic noise analysis, so every noise figure here is an estimate from .noise on frozen switch states. The method is in tcl/noise.tcl.
 
@@ -103,7 +105,7 @@ ngspice has no periodic noise analysis, so every noise figure here is an estimat
 
 model/upconverter.sv is a real-number SystemVerilog model of the IP around the LO, built with Verilator (`make model`) together with its self-checking testbench, model/upconverter_tb.sv. Each path's transconductor compresses its own baseband, the active segments' transconductance and the switching wave's fundamental give the output current, the Q path enters with its gain ratio and quadrature error, the LO leakage adds, and the output network's transimpedance of the active setting gives the load voltage, with the noise floor as white noise. model/README.md gives its equations, ports and parameter file.
 
-The gain bench writes the parameters at each corner from block runs of the same netlists (tcl/blocks.tcl, tcl/params.tcl): frozen LO states for each segment's transconductance, the large-signal curve and the noise floor, the LO running with DC on the baseband for the switching wave, the quadrature and the leakage, and the balun with the IP attached, frozen and with the LO running into it, for the transimpedance at each setting. It then runs the model and prints its output power at each setting beside the transistors'. Records too long for CI use the model: `make linearity` (output power and counter-IM against baseband amplitude to 3 dB past full scale, the 1 dB compression point, and the tone bench's point at tt beside it) and `make spectrum` (a band-limited CDMA baseband through the model, its spectrum and the adjacent-channel ratios), both with the parameters of a whole sign-off run's gain bench at tt.
+The gain bench writes the parameters at each corner from block runs of the same netlists (tcl/blocks.tcl, tcl/params.tcl): frozen LO states for each segment's transconductance, the large-signal curve and the noise floor, the LO running with DC on the baseband for the switching wave, the quadrature and the leakage, and the output network from two runs of its own: the balun alone, loaded by 50 ohm (AC, both windings), and the IP's output admittance at each setting from a run with the LO running, the baseband at its DC operating point and the outputs driven around vddhv at fLO + fbb with the setting's planned swing (+-0.35 V a pin at 8 units), without the balun. The transimpedance of each setting is then z21 / (1 + z11 y). No run of the IP into the balun, the transistor result that the model is compared with, gives a parameter. It then runs the model and prints its output power at each setting beside the transistors'. Records too long for CI use the model: `make linearity` (output power and counter-IM against baseband amplitude to 3 dB past full scale, the 1 dB compression point, and the tone bench's point at tt beside it) and `make spectrum` (a band-limited CDMA baseband through the model, its spectrum and the adjacent-channel ratios), both with the parameters of a whole sign-off run's gain bench at tt.
 
 ## Build and test
 
@@ -115,7 +117,7 @@ draws and extracts mixer_path and runs the main job, the whole circuit's tone at
 
     make ci
 
-is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints the cascodes' coupling from each output line to each pair source (`make coupling`, which fails above 5 fF a unit), prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block, loop, restart and vddhv collapse benches). `make layout-png` redraws doc/layout.png. `make model-steps` runs the model bench at tt and holds its step from 2 to 4 units to the step bounds. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
+is the test command that `.ci/run` calls after installing its apt packages. It builds the model, runs the Tcl tests (the model's known-answer tests among them), draws and extracts the layout, prints the cascodes' coupling from each output line to each pair source (`make coupling`, which fails above 5 fF a unit), prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make sim BENCH=tone CORNER=slow` runs one bench at one corner, and `make records` runs what is too long for CI (every block's shortest bench and the whole circuit at the crossed corners, the supply and enable sequences, the cascode gate block, loop, restart and vddhv collapse benches, the LO stopped in each state and the tone from rest). `make layout-png` redraws doc/layout.png. `make model-steps` runs the model bench at tt and holds its steps and range to the specification's bounds, read from signoff/upconverter.limits.toml. `make sim` builds the layout, the extraction and the model first. After a whole sign-off run, `make linearity` and `make spectrum` run the model's records with that run's parameters, and `make plots` draws doc/spectrum.png, doc/gain.png, doc/linearity.png and doc/noise.png from the run (RUN, by default build/signoff/upconverter) and the linearity record, through tcl/plots.tcl and the gnuplot scripts in doc/plots. The PNGs are generated files, and each plot names the bench, corner and core it came from.
 
 make extract runs Magic's extraction through `signoff extract` and then tcl/merge_netlist.tcl, which merges each device's fingers back into one multi-finger device (keeping Magic's junction areas on its drain and source) and removes the nets that only capacitors reach by the exact star-mesh transform. The whole-circuit benches simulate that netlist in both paths. It carries 2393 of the 2436 fF that Magic finds, and a tone run on it takes about as long as on the schematic, where Magic's own netlist took over three times as long.
 
