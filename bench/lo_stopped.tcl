@@ -3,8 +3,10 @@
 # held low, held high, frozen where a running LO stands, or with one pair of
 # pins stuck at one level. Each case is a deck of its own. Printed for each
 # case: the mean current from vdd and from vddhv over the last 10 ns of LO
-# (the running current) and over 10 ns, 1 us after the stop, vcasc and vpump
-# then, and the worst ratio of a stopped current to the running one.
+# (the running current), from 90 to 100 ns after the stop and over 10 ns,
+# 1 us after the stop, vcasc and vpump then, the time from the stop until
+# the detector takes en from the segments, and the worst ratio of a stopped
+# current to the running one.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl blocks.tcl]
@@ -60,15 +62,21 @@ proc stopped_deck {copy levels} {
     lappend body ".ic v(x$copy.xcasc.vpump)={vddhv+0.8*vdd}"
     set end [expr {$stop_time + $after + $window}]
     set control [list \
-        "save i(vlv_$copy) i(vhv_$copy) v(x$copy.vcasc) v(x$copy.xcasc.vpump)" \
+        "save i(vlv_$copy) i(vhv_$copy) v(x$copy.vcasc) v(x$copy.xcasc.vpump) v(x$copy.ens) v(vdd_$copy)" \
         "tran 1p $end 0 50p" \
         "meas tran run_vdd avg i(vlv_$copy) from=[expr {$stop_time - $window}] to=$stop_time" \
         "meas tran run_vddhv avg i(vhv_$copy) from=[expr {$stop_time - $window}] to=$stop_time" \
+        "meas tran early_vdd avg i(vlv_$copy) from=[expr {$stop_time + 90e-9}] to=[expr {$stop_time + 100e-9}]" \
+        "meas tran early_vddhv avg i(vhv_$copy) from=[expr {$stop_time + 90e-9}] to=[expr {$stop_time + 100e-9}]" \
         "meas tran stop_vdd avg i(vlv_$copy) from=[expr {$stop_time + $after}] to=$end" \
         "meas tran stop_vddhv avg i(vhv_$copy) from=[expr {$stop_time + $after}] to=$end" \
         "meas tran vcasc_end avg v(x$copy.vcasc) from=[expr {$stop_time + $after}] to=$end" \
         "meas tran vpump_end avg v(x$copy.xcasc.vpump) from=[expr {$stop_time + $after}] to=$end" \
-        "print run_vdd run_vddhv stop_vdd stop_vddhv vcasc_end vpump_end"]
+        "meas tran vdd_mid avg v(vdd_$copy) from=[expr {$stop_time - $window}] to=$stop_time" \
+        "let half_vdd = vdd_mid / 2" \
+        "meas tran ens_fall when v(x$copy.ens)=\$&half_vdd fall=1 td=$stop_time" \
+        "let detect_ns = 1e9 * (ens_fall - $stop_time)" \
+        "print run_vdd run_vddhv early_vdd early_vddhv stop_vdd stop_vddhv vcasc_end vpump_end detect_ns"]
     return [block_deck "Up-converter with its LO stopped, case $copy" $body $control]
 }
 
@@ -87,21 +95,24 @@ if {[catch {
 }
 
 set worst 0.0
-set names {run_vdd run_vddhv stop_vdd stop_vddhv vcasc_end vpump_end}
+set names {run_vdd run_vddhv early_vdd early_vddhv stop_vdd stop_vddhv vcasc_end vpump_end detect_ns}
 foreach {name levels} $cases {
     if {[catch {noise::parse_values [dict get $logs $name] $names lo_$name.log} values]} {
         fail $values
     }
     foreach rail {vdd vddhv} {
         set run [expr {-1e3 * [dict get $values run_$rail]}]
+        set early [expr {-1e3 * [dict get $values early_$rail]}]
         set stop [expr {-1e3 * [dict get $values stop_$rail]}]
         if {$run <= 0} {
             fail [format "case %s draws %.4g mA from %s while running" $name $run $rail]
         }
         puts [format "%s_run_%s_ma = %.4f" $name $rail $run]
+        puts [format "%s_100ns_%s_ma = %.4f" $name $rail $early]
         puts [format "%s_stop_%s_ma = %.4f" $name $rail $stop]
-        set worst [expr {max($worst, $stop / $run)}]
+        set worst [expr {max($worst, $early / $run, $stop / $run)}]
     }
+    puts [format "%s_detect_ns = %.2f" $name [dict get $values detect_ns]]
     puts [format "%s_vcasc_v = %.4f" $name [dict get $values vcasc_end]]
     puts [format "%s_vpump_v = %.4f" $name [dict get $values vpump_end]]
 }

@@ -14,7 +14,8 @@ set design [dict create \
     ports {vdd vddhv gnd en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm} \
     balun_ports {p n ct rf gnd} \
     lo_pins {loip loin loqp loqn} \
-    lo_other {xcasc} \
+    lo_other {xcasc xlodet} \
+    detector {xlodet.hip xlodet.lip xlodet.hin xlodet.lin xlodet.hqp xlodet.lqp xlodet.hqn xlodet.lqn} \
     held {xcasc.vpump}]
 
 set flo 2e9
@@ -112,6 +113,15 @@ proc copy_lines {copy args} {
     }
     lappend lines "$instance [dict get $design subckt]"
 
+    # LO detector nodes at vdd, as a running LO keeps them
+    foreach net [dict get $design detector] {
+        if {$lo eq "run"} {
+            lappend lines ".ic v(x$copy.$net)={vdd}"
+        } else {
+            lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
+        }
+    }
+
     # outputs
     if {[dict get $options -output] eq "probe"} {
         lappend lines "vprobep_$copy hvs_$copy [node outp $copy] 0"
@@ -201,8 +211,8 @@ proc copy_stages {copy} {
     lappend instance [dict get $design subckt]
     set leaves [noise::flatten $subckts $instance]
 
-    # The pump's clock buffers hang on the LO pins too, but they drive no
-    # mixer switch, so they are no part of the LO chains.
+    # The pump's clock buffers and the LO detector hang on the LO pins too,
+    # but they drive no mixer switch, so they are no part of the LO chains.
     set chain {}
     foreach leaf $leaves {
         set other 0

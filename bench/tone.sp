@@ -11,6 +11,12 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 * 10 mV to its running level, with a time constant near 7 ns at tt and near
 * 20 ns at slow, so the record starts after 20 ns of settling.
 .ic v(xdut.xcasc.vpump)={vddhv+0.8*vdd}
+
+* LO detector
+* Its nodes start where a running LO keeps them, so the segments are on from
+* the first edge.
+.ic v(xdut.xlodet.hip)={vdd} v(xdut.xlodet.lip)={vdd} v(xdut.xlodet.hin)={vdd} v(xdut.xlodet.lin)={vdd}
+.ic v(xdut.xlodet.hqp)={vdd} v(xdut.xlodet.lqp)={vdd} v(xdut.xlodet.hqn)={vdd} v(xdut.xlodet.lqn)={vdd}
 .csparam tlo={tlo}
 
 * supplies through 1 ohm

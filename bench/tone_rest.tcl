@@ -1,10 +1,13 @@
-# The tone bench started from rest: bench/tone.sp without its .ic on vpump
-# and without its 20 ns of settling, over 24 baseband periods (768 ns) from
+# The tone bench started from rest: bench/tone.sp without its .ic lines on
+# vpump and the LO detector and without its 20 ns of settling, over 24 baseband periods (768 ns) from
 # the operating point with the LO and the tone starting at t = 0. The tone
 # figures are taken over each baseband period in turn, and the bench prints
 # those of the last period and, for each figure, the end of the first period
 # from which every later period stays within its tolerance of the last:
-# 0.05 dB for the output power, 0.5 dB for the dBc figures, 1 % of supply.
+# 0.05 dB for the output power, 1 % of supply, and 0.5 dB for the dBc
+# figures, or under -60 dBc in both periods, because the nominal circuit's
+# image and LO lines sit near -120 and -63 dBc, where a period's figure
+# wanders by more than 0.5 dB.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl blocks.tcl]
@@ -37,9 +40,14 @@ proc rest_deck {template} {
     set text "Up-converter tone from rest\n"
     append text ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     set found 0
+    set detector 0
     foreach line [lrange [split $template \n] 1 end] {
         if {[regexp {^\.ic v\(xdut\.xcasc\.vpump\)} $line]} {
             incr found
+            continue
+        }
+        if {[regexp {^\.ic v\(xdut\.xlodet\.} $line]} {
+            incr detector
             continue
         }
         if {[regexp {^\.param flo=.* trec=\{1/fbb\} tsettle=20n$} $line]} {
@@ -56,8 +64,8 @@ proc rest_deck {template} {
         }
         append text $line \n
     }
-    if {$found != 4} {
-        error "the tone bench no longer has the .ic, settling, step and data file that this bench edits"
+    if {$found != 4 || $detector == 0} {
+        error "the tone bench no longer has the .ic lines, settling, step and data file that this bench edits"
     }
     return $text
 }
@@ -98,7 +106,9 @@ foreach {name tolerance} $tolerances {
     set limit [expr {$name eq "supply_mw" ? $tolerance * [dict get $final $name] : $tolerance}]
     set settled $periods
     for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([dict get [lindex $rows $k] $name] - [dict get $final $name]) > $limit} {
+        set value [dict get [lindex $rows $k] $name]
+        set both_low [expr {[string match *_dbc $name] && $value < -60 && [dict get $final $name] < -60}]
+        if {abs($value - [dict get $final $name]) > $limit && !$both_low} {
             break
         }
         set settled $k

@@ -8,7 +8,8 @@ xvcm vdd gnd ivcm vcm vcm_ref
 xcasc vdd vddhv gnd en icasc vcm loip loin loqp loqn vcasc casc_bias
 
 * segment enables
-xenable vdd gnd en g1 g2 g4 s0 s1 s2 s4 seg_enable
+xlodet vdd gnd en loip loin loqp loqn ens lo_detect
+xenable vdd gnd ens g1 g2 g4 s0 s1 s2 s4 seg_enable
 
 * LO chains, one per phase
 xloip vdd gnd loip s0 s1 s2 s4 ia0 ia1 ia2 ia4 lo_chain
@@ -40,6 +41,7 @@ xdhv vddhv gnd cap_cmim w=116u l=116u     ; 20 pF
 * wire-load estimates
 cwop outp gnd 40f                         ; output lines to the balun pads
 cwon outn gnd 40f
+cwens ens gnd 10f                         ; detector to the segment enables
 cwia0 ia0 gnd 15f
 cwia1 ia1 gnd 15f
 cwia2 ia2 gnd 25f

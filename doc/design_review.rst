@@ -612,6 +612,168 @@ threshold and spread over mismatch, the snap from rest (the pump gives 1.7 to
 restart by en with vpump at vddhv, and the LV devices' voltages at a
 collapse (vpump - vddhv at most 1.35 V).
 
+Review of the LO-stop protection
+--------------------------------
+
+With en high and the LO stopped, the IP drew up to twice its running current
+from vddhv: records bench lo_stopped (extracted core, sources of commit
+60eafda, 1 us after the stop) read 49.8, 52.2 and 43.9 mA at tt, slow and
+fast with every LO pin high, against 24.0, 21.7 and 25.0 mA running. Two
+plans went to two fresh reviewers, each with the specification, the plan,
+the circuits and these figures. The first reviewer ran casc_bias with the
+stand-in mixer load at tt, slow and fast, and the second ran a sketch of the
+detector with ideal-edge pins at tt, slow, fast and two crossings, and the
+noise bench's stage walker on the netlists.
+
+The first plan turned the cascodes off through a pull-down on vcasc driven
+by the complement of the pump detector's output. It was withdrawn after
+row 43.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 43
+     - At slow, vcasc's 45 pF feeds vpump back through the stack feed's
+       PMOS and holds it above the detector's release level, so the stop is
+       seen about 0.75 us late, at 2.2 times the running current from
+       vddhv meanwhile (reviewer's stand-in run).
+     - serious
+     - Sense the LO itself and take en from the segments.
+     - The plan was withdrawn. lo_detect (rows 49 on) is built instead.
+   * - 44
+     - The pull-down removes vcasc's resting charge, and the pump's start
+       from rest grows from 224 to 284 ns at tt.
+     - minor
+     - None needed with the withdrawn plan.
+     - Not built. lo_detect leaves casc_bias as it was.
+   * - 45
+     - One pair of pins stuck while the other runs keeps the pump pumping,
+       so a detector on vpump never sees it.
+     - minor
+     - Watch each pin.
+     - lo_detect watches each pin. lo_stopped holds every pin static, and a
+       case with one pair running was not run.
+   * - 46
+     - Long channels in the inverter slow the hand-over at the pump's
+       release.
+     - minor
+     - Short channels.
+     - Not built.
+   * - 47
+     - The pull-down's drain on vcasc passes the hv card's 1.6 V to bulk.
+     - minor
+     - Rate it by the process specification, as xclamp.
+     - Not built.
+   * - 48
+     - "No more than its running current" holds no time bound, and pins
+       near vdd/2 are a different case from logic levels.
+     - minor
+     - Bound the time and say logic levels.
+     - The plan now asks for the running current within 100 ns of the stop
+       at any logic level, and lo_stopped reads 90 to 100 ns after the stop
+       as well as 1 us after it.
+
+The second plan is built: lo_detect watches each LO pin through a small
+inverter, keeps one node a pin for each level that a charger lifts while the
+pin sits there and a leak drains, and passes en to seg_enable only while all
+eight nodes are high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 49
+     - The noise bench's LO-chain walker follows the pins into the detector
+       and stops on a reconverging stage, so the noise bench fails at every
+       corner.
+     - serious
+     - Leave xlodet out of the LO chains, as xcasc.
+     - Built (lo_other). Noise bench at tt on the extracted core: rx_dbc_hz
+       -157.07 and the LO chains' term -165.27 dBc/Hz, against -157.3 and
+       -165.3 before the detector (CI run of edadebc).
+   * - 50
+     - Every copy with static LO pins (the noise bench's frozen states,
+       trip sweep and stage copies, the model's frozen block runs) would
+       find lo_ok low and every segment off.
+     - serious
+     - Hold the eight detector nodes at vdd in every frozen copy and start
+       them at vdd in every running copy.
+     - Built in both copy procedures (tests/params.test copy-6), and in the
+       tone bench with an .ic. Gain bench at tt: the same steps, range and
+       model error as without the detector (6.03, 6.05, 6.10 dB, 18.18 dB,
+       0.090 dB).
+   * - 51
+     - A bare node with the leak trips in under 2 ns at tt.
+     - minor
+     - 32 fF of cap_cmim on each node with a 0.15/10 um leak.
+     - Built. lo_stopped reads the running current gone 90 to 100 ns after
+       the stop at tt, slow, fast and the two crossings (below).
+   * - 52
+     - After a stop longer than the pump's hold, a restart is a pump start
+       from rest (224, 534 and 148 ns at tt, slow and fast).
+     - minor
+     - State the restart time for short and long stops.
+     - The datasheet states it. No bench restarts the LO after a stop.
+   * - 53
+     - Reading 1 us after the stop cannot show the 100 ns, and the leak is
+       slowest at ss, 85 C.
+     - minor
+     - A window 90 to 100 ns after the stop, and the crossings.
+     - Built and run; the figures are below.
+   * - 54
+     - The new cell must be listed, and the fault segment2_enable_g1 patches
+       seg_enable's en lines.
+     - minor
+     - List the cell, gate en in the detector and leave seg_enable alone,
+       estimate the new route.
+     - lo_detect is listed in both configurations, seg_enable is unchanged
+       and takes the gated en (ens, 10 fF estimated). The faults check of the
+       CI run applies the patch.
+   * - 55
+     - An LO slower than about 86 MHz, or a gap of more than about 6 ns,
+       drops lo_ok (the reviewer's sketch at ff, -30 C, 5.8 ns).
+     - minor
+     - State the lowest LO frequency and the longest gap.
+     - The datasheet states them.
+   * - 56
+     - With one pair of pins stopped and the other running, the pump runs
+       on one doubler: junction_running_v 0.251 V at fast from rest
+       (reviewer's pump run), against 0.206 V with four pins.
+     - minor
+     - Check slow and the crossings.
+     - Not run.
+   * - 57
+     - With en low and the pins static, each static pin's charger holds a
+       node against its leak, about 5 to 15 uA from vdd.
+     - minor
+     - Document it.
+     - The datasheet gives it with the standby current.
+
+lo_stopped on the extracted core (sources of commit LODET), the worst of the
+five cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Running, vdd and vddhv (mA)
+     - 90 to 100 ns after the stop (mA)
+     - 1 us after the stop (mA)
+     - Worst stopped over running
+ROWS_PLACEHOLDER
+
 Model and planted faults
 ------------------------
 

@@ -759,3 +759,23 @@ so the built well holds the highest node, which a node of the other doubler
 keeps at its top while one doubler's nodes cross. The first lone edge still
 forward-biases 0.55 to 0.66 V, and 0.65 to 0.73 V at a restart, against the
 0.3 V that the design keeps, and stays on the pending list.
+
+Current with the LO stopped
+---------------------------
+With en high and the LO stopped, nothing turned the mixer off. A pair
+conducts while its LO pin is high, so with both pins of a phase held high
+both pairs of every unit conducted, and vcasc kept the cascodes on for
+microseconds after the pump stopped. Records bench lo_stopped, extracted
+core, 1 us after the stop (sources of commit 60eafda): from vddhv 49.8, 52.2
+and 43.9 mA at tt, slow and fast with every pin high, against 24.0, 21.7 and
+25.0 mA running, 37.4 mA at tt with the I pins high, 25.0 mA with the pins
+frozen where a running LO stands, and 0.03 mA with every pin low.
+
+A pull-down on vcasc driven by the pump detector was planned first and
+withdrawn at its review: at slow vcasc's 45 pF fed vpump back through the
+stack feed's PMOS and held it above the detector's release level, so the
+stop was seen only about 0.75 us late (doc/design_review.rst, rows 43 to
+48). The fix is a block of its own, lo_detect, that watches each LO pin and
+passes en to seg_enable only while every pin toggles. With it the same bench
+reads 0.003 to 0.06 mA from vddhv 90 to 100 ns after the stop in every case at
+tt, slow and fast, and at most 2 % of the running current from either rail.

@@ -12,6 +12,7 @@ set design [dict create \
     balun [file join $root bench balun.sp] \
     subckt upconverter \
     ports {vdd vddhv gnd en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm} \
+    detector {xlodet.hip xlodet.lip xlodet.hin xlodet.lin xlodet.hqp xlodet.lqp xlodet.hqn xlodet.lqn} \
     flo 2e9]
 set flo 2e9
 set fbb [expr {$flo / 64.0}]

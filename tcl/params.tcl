@@ -91,6 +91,18 @@ proc params::copy_lines {design copy args} {
         append instance " [node $port $copy]"
     }
     lappend lines "$instance [dict get $design subckt]"
+
+    # The LO detector's nodes stay at vdd while the LO runs, so a frozen copy
+    # holds them there and a running copy starts there.
+    if {[dict exists $design detector]} {
+        foreach net [dict get $design detector] {
+            if {$lo eq "run"} {
+                lappend lines ".ic v(x$copy.$net)={vdd}"
+            } else {
+                lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
+            }
+        }
+    }
     foreach {net value} [dict get $options -held] {
         lappend lines "vheld_[string map {. _} $net]_$copy x$copy.$net 0 dc $value"
     }

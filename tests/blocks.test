@@ -20,6 +20,7 @@ set env(SIGNOFF_NETLIST) [file join $cases admittance_none.sp]
 dict set design circuit [file join $cases admittance_none.sp]
 dict set design balun [file join $cases admittance_none.sp]
 dict set design subckt rc_ip
+dict unset design detector
 set folder [file join [temporaryDirectory] blocks_run]
 file mkdir $folder
 

@@ -157,6 +157,13 @@ test copy-5 {an output that does not exist fails} -body {
     params::copy_lines {flo 2e9 subckt upconverter ports {}} a -output open
 } -returnCodes error -result {no output 'open'}
 
+test copy-6 {the LO detector's nodes are held in a frozen copy and start at vdd in a running one} -body {
+    set design [dict create flo 2e9 subckt upconverter detector {xlodet.hip xlodet.lqn} \
+        ports {vdd vddhv gnd en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm}]
+    list [lsearch -all -inline [params::copy_lines $design f -lo {1 0}] {vhold_*}] \
+        [lsearch -all -inline [params::copy_lines $design r -lo run] {.ic *}]
+} -result {{{vhold_xlodet_hip_f xf.xlodet.hip 0 dc {vdd}} {vhold_xlodet_lqn_f xf.xlodet.lqn 0 dc {vdd}}} {{.ic v(xr.xlodet.hip)={vdd}} {.ic v(xr.xlodet.lqn)={vdd}}}}
+
 test copy-2 {a setting that does not exist fails} -body {
     params::copy_lines {flo 2e9 subckt upconverter ports {}} a -units 3
 } -returnCodes error -result {no setting of 3 units}

@@ -3,7 +3,7 @@
 This is the transmit up-converter of a CDMA PCS handset transceiver, designed at transistor level on the IHP SG13G2 kit. There is no driver amplifier and no SAW filter after it, so the mixer makes the output power itself: at least -6 dBm into 50 ohm through a Q = 8 balun, with its noise at the 80 MHz receive offset at or below -148 dBc/Hz.
 
 ```
-  en, g1, g2, g4 --> seg_enable --> lo_chain gates, one per segment
+  en, LO pins --> lo_detect --> seg_enable (with g1, g2, g4) --> lo_chain gates, one per segment
 
   loip, loin --> lo_chain x2 --> switch inverters of the I path
   loqp, loqn --> lo_chain x2 --> switch inverters of the Q path
@@ -45,6 +45,8 @@ Each path (I and Q) is a double-balanced switched-transconductance mixer. A unit
 
 Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set of devices at k times the unit width so that every segment takes its own mismatch draw. Segment 0 is on with en, and g1, g2 and g4 add the others, which gives gain steps of 6 dB over 18 dB. A disabled segment's LO gate holds its drive line low, which leaves both of its switched nodes high, and LO pins held low do the same for every segment.
 
+A pair conducts while its LO pin is high, so an LO stopped with both pins of a phase high would turn both pairs of every unit on, about twice the running current from vddhv. lo_detect therefore watches each LO pin through a small inverter and passes en to seg_enable only while every pin toggles. Each pin has a node for each level, lifted by a charger while the pin sits at that level and drained by a 1 uA leak, and all eight must stay high. A pin held at any level drops en to the segments within 6 to 18 ns, and the first edges of a restarted LO bring it back within 2 ns. With any LO pin static the mixer draws 0.003 to 0.06 mA from vddhv 100 ns after the stop (records bench lo_stopped, extracted core), while the pump and vcasc are left alone.
+
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, and the baseband filter's common-mode loop holds its outputs there. The replica's current must follow the transconductor's signal current, v / (R + 1/gm) with R of rppd, or the modulation index moves with the corner and counter-IM with its square. A beta multiplier's 1/(mu R^2) does not: it gave a DC index of 0.53 at tt and 0.70 at slow. bias_core therefore feeds the replica from a near-threshold Vgs over rppd (two stacked diodes in moderate inversion and a follower), which falls with temperature and rises at the slow process as R + 1/gm does. The beta multiplier only feeds that stack and starts the core. Bench bias reads a DC index of 0.40 to 0.45 over every corner and crossing, at 6.85 mA a transconductor position at tt.
 
 The cascode gate sits above vddhv, because at the slow corner a cascode gate at vddhv leaves the transconductor in triode at the crest of the tone. Two cross-coupled doublers, clocked from all four LO pins through equal buffers, lift vddhv to a rail vpump. Their switches are sg13_lv devices, so every terminal of a switch stays within the clock's lift of about 0.85 vdd of the others. A flying node falls below vddhv for a moment after it delivers its charge, so each charging NMOS sits in its own isolated p-well, held by two small selectors at the lower of its node and vddhv, and the transfer PMOS share one n-well held at the highest flying node, which a node of the other doubler keeps at its top while one doubler's nodes cross. A level stack fed from vpump sets vcasc one cascode Vgs above the transconductor's drain level, which follows vcm, and a feed that compares a copy of the stack current with its reference gives up to 20 times the stack current while vcasc is low.
@@ -56,6 +58,7 @@ When the pump is not pumping, an sg13_hv PMOS (xprep) holds vpump at vddhv, so t
 | bias_core | circuit/bias_core.sp | beta multiplier (sg13_lv, rppd), start-up, en gating, threshold-referenced transconductor bias, output mirrors |
 | vcm_ref | circuit/vcm_ref.sp | 1/64 replica of one transconductor position and its switch |
 | casc_bias | circuit/casc_bias.sp | cascode gate above vddhv: LO-clocked charge pump to vpump with its switches in their own wells, rest switch and its detector, clamp, level stack from vcm with its feed, 45 pF of MIM |
+| lo_detect | circuit/lo_detect.sp | LO activity detector: en to the segments only while every LO pin toggles |
 | seg_enable | circuit/seg_enable.sp | en AND g1, g2, g4 in static gates |
 | lo_chain | circuit/lo_chain.sp | one LO phase: input inverter, one tapered gate per segment |
 | mixer_path | circuit/mixer_path.sp, layout/mixer_path.tcl | the 1, 1, 2, 4 segment array of one path, with its unit subcircuit; drawn |
