@@ -5,7 +5,7 @@ The up-converter turns I and Q baseband voltages and a quadrature 2 GHz LO into 
 ## Block diagram
 
 ```
-  en, g1, g2, g4 --> seg_enable --> lo_chain gates, one per segment
+  en, LO pins --> lo_detect --> seg_enable (with g1, g2, g4) --> lo_chain gates, one per segment
 
   loip, loin --> lo_chain x2 --> switch inverters of the I path
   loqp, loqn --> lo_chain x2 --> switch inverters of the Q path
@@ -39,7 +39,7 @@ The up-converter turns I and Q baseband voltages and a quadrature 2 GHz LO into 
 | vdd | 1.08 to 1.32 V (1.2 V typical) |
 | vddhv | 1.35 to 1.65 V (1.5 V typical) |
 | Temperature | -30 to 85 C (27 C typical) |
-| LO | 2 GHz square waves, 0 to vdd, 25 ps edges, through 100 ohm |
+| LO | 2 GHz square waves, 0 to vdd, 25 ps edges, through 100 ohm; every pin must toggle, so no half period or gap may exceed about 6 ns (an LO above about 86 MHz) |
 | Baseband source | 100 ohm a pin, centred on vcm; full-scale test tone at fLO/64 = 31.25 MHz |
 | Load | balun with Q = 8 on both windings, about 200 ohm differential at the primary, 50 ohm secondary |
 
