@@ -49,7 +49,7 @@ proc stopped_deck {copy levels} {
     global design periods stop_time after window
     set natural {ip 1 in 0 qp 0 qn 1}
     set body {}
-    foreach line [params::copy_lines $design $copy -units 8 -lo run -output balun] {
+    foreach line [params::copy_lines $design $copy -units 8 -lo run -output balun -detector start] {
         if {[regexp "^vlo(ip|in|qp|qn)_$copy (\\S+) 0 (pulse\\(.*) (\\S+)\\)\$" $line -> pin node wave period]} {
             set level [lindex $levels [lsearch {ip in qp qn} $pin]]
             set step [expr {$level - [dict get $natural $pin]}]

@@ -417,7 +417,7 @@ segments, device ratings by the kit's safe operating area, the pump's rest
 switch, clamp and junctions, the pump start as a row) went to one fresh
 reviewer with the specification, the whole plan, the circuit and layout at
 commit 825ed7f and a full run's figures. Its findings, all taken into the
-plan:
+plan, are rows 17 to 21 of the plan's design review, numbered 29 to 33 here:
 
 .. list-table::
    :header-rows: 1
@@ -709,10 +709,13 @@ eight nodes are high.
      - serious
      - Hold the eight detector nodes at vdd in every frozen copy and start
        them at vdd in every running copy.
-     - Built in both copy procedures (tests/params.test copy-6), and in the
-       tone bench with an .ic. Gain bench at tt: the same steps, range and
-       model error as without the detector (6.03, 6.05, 6.10 dB, 18.18 dB,
-       0.090 dB).
+     - Built: every copy of the model's block runs and of the noise bench's
+       frozen states holds them (tests/params.test copy-6), and the tone
+       bench, the noise bench's carrier and lo_stopped start them at vdd with
+       an .ic. Gain bench at tt: the same steps, range and model error as
+       without the detector (6.03, 6.05, 6.10 dB, 18.18 dB, 0.090 dB). An
+       .ic in the model's running block copies failed at fast (doc/failures.rst,
+       "Block run without a first time step").
    * - 51
      - A bare node with the leak trips in under 2 ns at tt.
      - minor
@@ -801,6 +804,58 @@ cases, with the time from the stop until en leaves the segments:
 The stopped figures are the same in all five cases to within 2 %, because
 the segments are off whatever the pins hold, and what remains is the bias,
 the LO inputs' leaks and the off devices.
+
+Tone from rest
+--------------
+
+The tone, gain and noise decks start vpump near its running level and the
+LO detector's nodes at vdd. The records bench tone_rest runs the tone deck
+without those .ic lines and without its 20 ns of settling, from the
+operating point with the LO and the tone starting at t = 0, over 24 baseband
+periods, and takes the tone figures over each period (sources of commit
+9dd0ac6, extracted core). Each time below is the end of the first period
+from which every later one stays within 0.05 dB of the last period's output
+power, 0.5 dB of its counter-IM or 1 % of its supply power. The image and LO
+lines of the nominal circuit sit under -60 dBc from the start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Output power settled (ns)
+     - 192
+     - 480
+     - 128
+   * - Counter-IM settled (ns)
+     - 224
+     - 544
+     - 160
+   * - Supply power settled (ns)
+     - 160
+     - 416
+     - 96
+   * - Output power, last period (dBm)
+     - -1.336
+     - -1.868
+     - -1.404
+   * - Counter-IM, last period (dBc)
+     - -52.41
+     - -50.67
+     - -52.26
+   * - Supply power, last period (mW)
+     - 67.05
+     - 52.51
+     - 81.19
+
+At slow the output stays near -44 dBm for the first five periods, while the
+pump lifts vpump to its release level and the cascodes are still off. The
+figures settle a little before the pump bench's pump_ns (224, 534 and 148 ns,
+within 10 mV of vcasc), and the last period agrees with the CI run's tone
+(TONE_COMPARE).
 
 Model and planted faults
 ------------------------

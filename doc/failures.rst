@@ -779,3 +779,16 @@ stop was seen only about 0.75 us late (doc/design_review.rst, rows 43 to
 passes en to seg_enable only while every pin toggles. With it the same bench
 reads 0.003 to 0.06 mA from vddhv 90 to 100 ns after the stop in every case at
 tt, slow and fast, and at most 2 % of the running current from either rail.
+
+Block run without a first time step
+-----------------------------------
+The model's running block copies first started the LO detector's eight nodes
+at vdd with an .ic, as the tone bench does. At fast the switching run with
+-v on the I pins then found no first time step ("Timestep too small; initial
+timepoint", at an isolated well's diode), and the gain bench failed its five
+rows there (CI run of commit edad9b6). The same deck with the nodes held by
+DC sources ran. The block copies now hold the nodes for the whole run, which
+changes nothing that they measure, because the detector only passes en to
+the segments; the tone bench, the noise bench's carrier and lo_stopped keep
+the .ic, so that the detector works in them as built.
+

@@ -33,10 +33,15 @@ proc params::node {port copy} {
 #           or drive (a differential sine of -drive {peak freq} around vddhv
 #           through the same probes, peak from outp to outn)
 #   -held {net value ...} IP nets held by a DC source
+#   -detector hold (the LO detector's nodes held at vdd) or start (started
+#           there with an .ic while the LO runs)
 #   -sweep 1 puts the I pins at +-v(sweep) / 2 around vcm, for a DC sweep
 proc params::copy_lines {design copy args} {
     variable settings
-    set options [dict merge {-units 8 -lo {0 0} -dc {0 0 0 0} -ac {0 0 0 0} -output probe -drive {} -held {} -sweep 0} $args]
+    set options [dict merge {-units 8 -lo {0 0} -dc {0 0 0 0} -ac {0 0 0 0} -output probe -drive {} -held {} -detector hold -sweep 0} $args]
+    if {[dict get $options -detector] ni {hold start}} {
+        error "no detector option '[dict get $options -detector]'"
+    }
     set flo [dict get $design flo]
     set lines {}
 
@@ -92,11 +97,13 @@ proc params::copy_lines {design copy args} {
     }
     lappend lines "$instance [dict get $design subckt]"
 
-    # The LO detector's nodes stay at vdd while the LO runs, so a frozen copy
-    # holds them there and a running copy starts there.
+    # The LO detector's nodes stay at vdd while the LO runs, so a block run
+    # holds them there. A copy that stops its LO starts them there instead;
+    # at fast an .ic on them left a running block copy without a first time
+    # step.
     if {[dict exists $design detector]} {
         foreach net [dict get $design detector] {
-            if {$lo eq "run"} {
+            if {$lo eq "run" && [dict get $options -detector] eq "start"} {
                 lappend lines ".ic v(x$copy.$net)={vdd}"
             } else {
                 lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"

@@ -157,12 +157,17 @@ test copy-5 {an output that does not exist fails} -body {
     params::copy_lines {flo 2e9 subckt upconverter ports {}} a -output open
 } -returnCodes error -result {no output 'open'}
 
-test copy-6 {the LO detector's nodes are held in a frozen copy and start at vdd in a running one} -body {
+test copy-6 {the LO detector's nodes are held in a block copy and start at vdd in a copy that stops its LO} -body {
     set design [dict create flo 2e9 subckt upconverter detector {xlodet.hip xlodet.lqn} \
         ports {vdd vddhv gnd en g1 g2 g4 bbip bbin bbqp bbqn loip loin loqp loqn outp outn vcm}]
     list [lsearch -all -inline [params::copy_lines $design f -lo {1 0}] {vhold_*}] \
-        [lsearch -all -inline [params::copy_lines $design r -lo run] {.ic *}]
-} -result {{{vhold_xlodet_hip_f xf.xlodet.hip 0 dc {vdd}} {vhold_xlodet_lqn_f xf.xlodet.lqn 0 dc {vdd}}} {{.ic v(xr.xlodet.hip)={vdd}} {.ic v(xr.xlodet.lqn)={vdd}}}}
+        [llength [lsearch -all -inline [params::copy_lines $design r -lo run] {vhold_*}]] \
+        [lsearch -all -inline [params::copy_lines $design s -lo run -detector start] {.ic *}]
+} -result {{{vhold_xlodet_hip_f xf.xlodet.hip 0 dc {vdd}} {vhold_xlodet_lqn_f xf.xlodet.lqn 0 dc {vdd}}} 2 {{.ic v(xs.xlodet.hip)={vdd}} {.ic v(xs.xlodet.lqn)={vdd}}}}
+
+test copy-7 {an unknown detector option fails} -body {
+    params::copy_lines {flo 2e9 subckt upconverter ports {}} a -detector off
+} -returnCodes error -result {no detector option 'off'}
 
 test copy-2 {a setting that does not exist fails} -body {
     params::copy_lines {flo 2e9 subckt upconverter ports {}} a -units 3
