@@ -113,13 +113,9 @@ proc copy_lines {copy args} {
     }
     lappend lines "$instance [dict get $design subckt]"
 
-    # LO detector nodes at vdd, as a running LO keeps them
+    # LO detector nodes held at vdd, as a running LO keeps them
     foreach net [dict get $design detector] {
-        if {$lo eq "run"} {
-            lappend lines ".ic v(x$copy.$net)={vdd}"
-        } else {
-            lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
-        }
+        lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
     }
 
     # outputs

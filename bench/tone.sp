@@ -13,10 +13,17 @@ Up-converter at maximum gain, full-scale baseband tone at fLO/64
 .ic v(xdut.xcasc.vpump)={vddhv+0.8*vdd}
 
 * LO detector
-* Its nodes start where a running LO keeps them, so the segments are on from
-* the first edge.
-.ic v(xdut.xlodet.hip)={vdd} v(xdut.xlodet.lip)={vdd} v(xdut.xlodet.hin)={vdd} v(xdut.xlodet.lin)={vdd}
-.ic v(xdut.xlodet.hqp)={vdd} v(xdut.xlodet.lqp)={vdd} v(xdut.xlodet.hqn)={vdd} v(xdut.xlodet.lqn)={vdd}
+* A running LO keeps its nodes at vdd, and they are held there. An .ic on
+* them left the operating point unsolved at fast; the tone_rest and
+* lo_stopped records run the detector free.
+vhold_hip xdut.xlodet.hip 0 {vdd}
+vhold_lip xdut.xlodet.lip 0 {vdd}
+vhold_hin xdut.xlodet.hin 0 {vdd}
+vhold_lin xdut.xlodet.lin 0 {vdd}
+vhold_hqp xdut.xlodet.hqp 0 {vdd}
+vhold_lqp xdut.xlodet.lqp 0 {vdd}
+vhold_hqn xdut.xlodet.hqn 0 {vdd}
+vhold_lqn xdut.xlodet.lqn 0 {vdd}
 .csparam tlo={tlo}
 
 * supplies through 1 ohm

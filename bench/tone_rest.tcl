@@ -1,5 +1,6 @@
-# The tone bench started from rest: bench/tone.sp without its .ic lines on
-# vpump and the LO detector and without its 20 ns of settling, over 24 baseband periods (768 ns) from
+# The tone bench started from rest: bench/tone.sp without its .ic on vpump,
+# without the sources that hold the LO detector's nodes and without its
+# 20 ns of settling, over 24 baseband periods (768 ns) from
 # the operating point with the LO and the tone starting at t = 0. The tone
 # figures are taken over each baseband period in turn, and the bench prints
 # those of the last period and, for each figure, the end of the first period
@@ -46,7 +47,7 @@ proc rest_deck {template} {
             incr found
             continue
         }
-        if {[regexp {^\.ic v\(xdut\.xlodet\.} $line]} {
+        if {[regexp {^vhold_\w+ xdut\.xlodet\.} $line]} {
             incr detector
             continue
         }
@@ -65,7 +66,7 @@ proc rest_deck {template} {
         append text $line \n
     }
     if {$found != 4 || $detector == 0} {
-        error "the tone bench no longer has the .ic lines, settling, step and data file that this bench edits"
+        error "the tone bench no longer has the .ic, detector holds, settling, step and data file that this bench edits"
     }
     return $text
 }

@@ -709,13 +709,13 @@ eight nodes are high.
      - serious
      - Hold the eight detector nodes at vdd in every frozen copy and start
        them at vdd in every running copy.
-     - Built: every copy of the model's block runs and of the noise bench's
-       frozen states holds them (tests/params.test copy-6), and the tone
-       bench, the noise bench's carrier and lo_stopped start them at vdd with
-       an .ic. Gain bench at tt: the same steps, range and model error as
-       without the detector (6.03, 6.05, 6.10 dB, 18.18 dB, 0.090 dB). An
-       .ic in the model's running block copies failed at fast (doc/failures.rst,
-       "Block run without a first time step").
+     - Built: the tone deck and every copy of the model's block runs and of
+       the noise bench hold them with DC sources (tests/params.test copy-6),
+       and lo_stopped starts them at vdd with an .ic. Gain bench at tt: the
+       same steps, range and model error as without the detector (6.03,
+       6.05, 6.10 dB, 18.18 dB, 0.090 dB). An .ic on them left the
+       operating point unsolved at fast (doc/failures.rst, "Operating point
+       lost with the detector's .ic").
    * - 51
      - A bare node with the leak trips in under 2 ns at tt.
      - minor

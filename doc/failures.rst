@@ -780,15 +780,17 @@ passes en to seg_enable only while every pin toggles. With it the same bench
 reads 0.003 to 0.06 mA from vddhv 90 to 100 ns after the stop in every case at
 tt, slow and fast, and at most 2 % of the running current from either rail.
 
-Block run without a first time step
------------------------------------
-The model's running block copies first started the LO detector's eight nodes
-at vdd with an .ic, as the tone bench does. At fast the switching run with
--v on the I pins then found no first time step ("Timestep too small; initial
-timepoint", at an isolated well's diode), and the gain bench failed its five
-rows there (CI run of commit edad9b6). The same deck with the nodes held by
-DC sources ran. The block copies now hold the nodes for the whole run, which
-changes nothing that they measure, because the detector only passes en to
-the segments; the tone bench, the noise bench's carrier and lo_stopped keep
-the .ic, so that the detector works in them as built.
-
+Operating point lost with the detector's .ic
+--------------------------------------------
+The whole-circuit decks first started the LO detector's eight nodes at vdd
+with an .ic, as they start vpump. At fast the transient's operating point
+then failed ("Timestep too small; initial timepoint", at an isolated well's
+diode) in the gain bench's switching run with -v on the I pins (CI run of
+commit edad9b6), and again in its tone at 2 units with the fault
+segment2_enable_g1 planted (CI run of commit ba661ae, which held the nodes
+in the block runs only). The same decks with the nodes held by DC sources
+ran, and itl4 = 100 did not help. The tone, gain, noise and block decks now
+hold the nodes for the whole run, which measures the mixer as a running LO
+leaves it, because the detector only passes en to the segments. lo_stopped
+keeps the .ic, which solved at all five of its corners, and tone_rest runs
+the detector free from rest.

@@ -98,9 +98,9 @@ proc params::copy_lines {design copy args} {
     lappend lines "$instance [dict get $design subckt]"
 
     # The LO detector's nodes stay at vdd while the LO runs, so a block run
-    # holds them there. A copy that stops its LO starts them there instead;
-    # at fast an .ic on them left a running block copy without a first time
-    # step.
+    # holds them there. A copy that stops its LO starts them there instead,
+    # with an .ic, which left the operating point unsolved at fast in some
+    # block runs.
     if {[dict exists $design detector]} {
         foreach net [dict get $design detector] {
             if {$lo eq "run" && [dict get $options -detector] eq "start"} {

@@ -79,7 +79,7 @@ When the pump is not pumping, an sg13_hv PMOS (xprep) holds vpump at vddhv, so t
 
 ## Benches
 
-The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Its primary tuning (0.17 pF) makes the primary resonate at fLO + fbb with the extracted core attached: the gain bench prints that resonance at each setting from its block runs, 2031 MHz at 8 units at tt (1973 and 2094 MHz at slow and fast, where the kit's MIM capacitors move with the passives' corner). Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to about 530 ns to settle from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, and the tone bench prints the change of vcasc over its record.
+The benches feed the circuit as its neighbours would: baseband through 100 ohm a pin centred on vcm, LO square waves with 25 ps edges through 100 ohm, supplies through 1 ohm, and the output into bench/balun.sp, a lumped balun with Q = 8 on both windings that presents about 200 ohm at the primary. Its primary tuning (0.17 pF) makes the primary resonate at fLO + fbb with the extracted core attached: the gain bench prints that resonance at each setting from its block runs, 2031 MHz at 8 units at tt (1973 and 2094 MHz at slow and fast, where the kit's MIM capacitors move with the passives' corner). Tones are single-bin DFTs over exactly one baseband period after 20 ns of settling. The pump takes up to about 530 ns to settle from rest, so the whole-circuit decks start vpump near its running level (vddhv + 0.8 vdd) with an .ic and the LO pins in the state that a running LO has at t = 0, hold the LO detector's eight nodes at vdd as a running LO keeps them, and the tone bench prints the change of vcasc over its record. The records benches tone_rest and lo_stopped run the pump and the detector free.
 
 The tone bench reads the transconductor's margins and current through shadow devices: copies of segment 4's pair A transconductors and cascode in the bench, whose terminals follow the real nets through VCVS copies. They need net voltages only, which the extracted path keeps, because mixer_path names pair A's drain and degeneration nets of each segment itself.
 

@@ -104,6 +104,20 @@ Other figures of the CI run at tt, slow and fast (tone bench, extracted core; pu
 | vdd and vddhv power (mW) | 31.0, 36.0 | 23.2, 29.3 | 40.1, 41.0 |
 | Cascode gate settled after the LO starts from rest, pump_ns | 224 | 534 | 148 |
 
+## Stopped LO
+
+lo_detect passes en to the segments only while every LO pin toggles, so an LO that stops at any logic level turns the mixer off whatever the pins hold. The records bench lo_stopped runs the LO for 40 ns and then holds the pins low, high, frozen where a running LO stands, with the I pins both high, or with the Q pins both low (extracted core, commit 9dd0ac6):
+
+| Corner | Running, vdd and vddhv (mA) | 90 to 100 ns after the stop (mA) | en leaves the segments after (ns) |
+|---|---|---|---|
+| tt | 26.6, 24.0 | 0.42, 0.034 | 9.7 to 9.9 |
+| slow | 22.1, 21.7 | 0.32, 0.003 | 12.9 to 13.2 |
+| fast | 31.4, 25.0 | 0.58, 0.064 | 8.5 to 8.8 |
+| ss, 85 C, 1.08 V, 1.35 V | 22.3, 19.4 | 0.36, 0.004 | 17.5 to 17.8 |
+| ff, -30 C, 1.32 V, 1.35 V | 30.8, 28.1 | 0.50, 0.037 | 5.7 to 5.8 |
+
+The pump and vcasc are left running down on their own, so after a short stop the output returns with the LO's first edges and the feed's recovery of the cascodes' charge, and after a stop of more than about a microsecond with a pump start from rest (224, 534 and 148 ns at tt, slow and fast). Because the detector needs an edge on every pin within about 6 ns at ff, -30 C, the LO must run above about 86 MHz, with no gap longer than that. With en low and the pins static, each static pin's charger holds a node against its leak, about 5 to 15 uA from vdd (reasoned at the detector's review, not simulated on the whole circuit).
+
 ## Real-number model
 
 model/upconverter.sv is a complex-envelope model of the IP around the LO for Verilator. Each path's transconductor compresses its own baseband, the active segments' transconductance and the switching wave's fundamental turn it into output current, the Q path enters with its gain ratio and quadrature error, the LO leakage adds, and the output network's transimpedance of the active setting turns the current into load voltage, with the noise floor added as white noise. model/README.md gives its equations, ports and parameter file.
@@ -115,7 +129,7 @@ The gain bench writes the model's parameters at each corner from block simulatio
 | gm of each segment | frozen LO states at each setting, AC at fbb on the I pins, outputs at AC ground |
 | c3, c5 | frozen LO states at 8 units, DC sweep of the I pins to +-0.15 V |
 | switch_a1, q_gain_ratio, quad_error_deg, leakage | the LO running with DC on the I or Q pins, outputs at AC ground, LO fundamental of the output current |
-| zt at each setting | AC of the balun with the IP attached in a frozen state, scaled by the LO running into the balun at that setting over the frozen network at fLO |
+| zt at each setting | the balun alone, loaded by 50 ohm (AC, z11 and z21), and the IP's output admittance y at the setting from a run with the LO running, the baseband at its DC operating point and the outputs driven around vddhv at fLO + fbb with the setting's planned swing, without the balun: zt = abs(z21 / (1 + z11 y)) |
 | noise floor | .noise in the four frozen LO states, device noise white, source noise folded |
 
 | Corner | Model at 1, 2, 4, 8 units (dBm) | Transistors (dBm) | model_error_db | Model image, LO, counter-IM at 8 units (dBc) | Model noise floor (dBc/Hz) |
