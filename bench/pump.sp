@@ -41,6 +41,20 @@ xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400
 .control
 set num_threads=1
 save vcasc vddhv vivcm#branch vicasc#branch xcasc.pwip xcasc.pwin xcasc.pwqp xcasc.pwqn xcasc.nwt xcasc.nip xcasc.nin xcasc.nqp xcasc.nqn xcasc.nwprep xcasc.prep xcasc.bd xcasc.sd xcasc.g xcasc.vpump
+* junction currents of the pump's MOS devices and isolated p-wells
+save @n.xcasc.xnip.nsg13_lv_nmos[ijd] @n.xcasc.xnip.nsg13_lv_nmos[ijs] @n.xcasc.xnin.nsg13_lv_nmos[ijd] @n.xcasc.xnin.nsg13_lv_nmos[ijs] @n.xcasc.xnqp.nsg13_lv_nmos[ijd]
+save @n.xcasc.xnqp.nsg13_lv_nmos[ijs] @n.xcasc.xnqn.nsg13_lv_nmos[ijd] @n.xcasc.xnqn.nsg13_lv_nmos[ijs] @n.xcasc.xsnip1.nsg13_lv_nmos[ijd] @n.xcasc.xsnip1.nsg13_lv_nmos[ijs]
+save @n.xcasc.xsnip2.nsg13_lv_nmos[ijd] @n.xcasc.xsnip2.nsg13_lv_nmos[ijs] @n.xcasc.xsnin1.nsg13_lv_nmos[ijd] @n.xcasc.xsnin1.nsg13_lv_nmos[ijs] @n.xcasc.xsnin2.nsg13_lv_nmos[ijd]
+save @n.xcasc.xsnin2.nsg13_lv_nmos[ijs] @n.xcasc.xsnqp1.nsg13_lv_nmos[ijd] @n.xcasc.xsnqp1.nsg13_lv_nmos[ijs] @n.xcasc.xsnqp2.nsg13_lv_nmos[ijd] @n.xcasc.xsnqp2.nsg13_lv_nmos[ijs]
+save @n.xcasc.xsnqn1.nsg13_lv_nmos[ijd] @n.xcasc.xsnqn1.nsg13_lv_nmos[ijs] @n.xcasc.xsnqn2.nsg13_lv_nmos[ijd] @n.xcasc.xsnqn2.nsg13_lv_nmos[ijs] @n.xcasc.xpip.nsg13_lv_pmos[ijd]
+save @n.xcasc.xpip.nsg13_lv_pmos[ijs] @n.xcasc.xpin.nsg13_lv_pmos[ijd] @n.xcasc.xpin.nsg13_lv_pmos[ijs] @n.xcasc.xpqp.nsg13_lv_pmos[ijd] @n.xcasc.xpqp.nsg13_lv_pmos[ijs]
+save @n.xcasc.xpqn.nsg13_lv_pmos[ijd] @n.xcasc.xpqn.nsg13_lv_pmos[ijs] @n.xcasc.xsnwip.nsg13_lv_pmos[ijd] @n.xcasc.xsnwip.nsg13_lv_pmos[ijs] @n.xcasc.xsnwin.nsg13_lv_pmos[ijd]
+save @n.xcasc.xsnwin.nsg13_lv_pmos[ijs] @n.xcasc.xsnwqp.nsg13_lv_pmos[ijd] @n.xcasc.xsnwqp.nsg13_lv_pmos[ijs] @n.xcasc.xsnwqn.nsg13_lv_pmos[ijd] @n.xcasc.xsnwqn.nsg13_lv_pmos[ijs]
+save @n.xcasc.xsnwv.nsg13_hv_pmos[ijd] @n.xcasc.xsnwv.nsg13_hv_pmos[ijs] @n.xcasc.xprep.nsg13_hv_pmos[ijd] @n.xcasc.xprep.nsg13_hv_pmos[ijs] @n.xcasc.xsprep1.nsg13_hv_pmos[ijd]
+save @n.xcasc.xsprep1.nsg13_hv_pmos[ijs] @n.xcasc.xsprep2.nsg13_hv_pmos[ijd] @n.xcasc.xsprep2.nsg13_hv_pmos[ijs] @n.xcasc.xboost.nsg13_hv_pmos[ijd] @n.xcasc.xboost.nsg13_hv_pmos[ijs]
+save @n.xcasc.xsd.nsg13_hv_pmos[ijd] @n.xcasc.xsd.nsg13_hv_pmos[ijs] @n.xcasc.xsm.nsg13_hv_pmos[ijd] @n.xcasc.xsm.nsg13_hv_pmos[ijs] @n.xcasc.xbd.nsg13_hv_pmos[ijd] @n.xcasc.xbd.nsg13_hv_pmos[ijs]
+save @n.xcasc.xfeedoff.nsg13_hv_pmos[ijd] @n.xcasc.xfeedoff.nsg13_hv_pmos[ijs] @n.xcasc.xdref.nsg13_hv_pmos[ijd] @n.xcasc.xdref.nsg13_hv_pmos[ijs] @n.xcasc.xdsen.nsg13_hv_pmos[ijd] @n.xcasc.xdsen.nsg13_hv_pmos[ijs] @d.xcasc.xisoip.xdpwdnw.dinner[id] @d.xcasc.xisoip.xdpwdnw.dinneredge[id] @d.xcasc.xisoin.xdpwdnw.dinner[id]
+save @d.xcasc.xisoin.xdpwdnw.dinneredge[id] @d.xcasc.xisoqp.xdpwdnw.dinner[id] @d.xcasc.xisoqp.xdpwdnw.dinneredge[id] @d.xcasc.xisoqn.xdpwdnw.dinner[id] @d.xcasc.xisoqn.xdpwdnw.dinneredge[id]
 run
 
 * the bias must be up before the LO starts at t_lo
@@ -111,5 +125,30 @@ print junction_charging_v junction_transfer_v junction_prep_v junction_rails_v j
 let after_first = time gt (lo_start + 2e-9)
 let junction_running_v = vecmax(j_all * after_first - 10 * (1 - after_first))
 print junction_running_v
+
+* current through those junctions, forward and reverse, at its peak and
+* as charge over the run
+let jsum = 0 * time
+let jsum = jsum + abs(@n.xcasc.xnip.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnip.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xnin.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnin.nsg13_lv_nmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xnqp.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnqp.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xnqn.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnqn.nsg13_lv_nmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnip1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnip1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnip2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnip2.nsg13_lv_nmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnin1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnin1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnin2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnin2.nsg13_lv_nmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnqp1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqp1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnqp2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqp2.nsg13_lv_nmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnqn1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqn1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnqn2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqn2.nsg13_lv_nmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xpip.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpip.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xpin.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpin.nsg13_lv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xpqp.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpqp.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xpqn.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpqn.nsg13_lv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnwip.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwip.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xsnwin.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwin.nsg13_lv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnwqp.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwqp.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xsnwqn.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwqn.nsg13_lv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsnwv.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsnwv.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xprep.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xprep.nsg13_hv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsprep1.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsprep1.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xsprep2.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsprep2.nsg13_hv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xboost.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xboost.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xsd.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsd.nsg13_hv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xsm.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsm.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xbd.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xbd.nsg13_hv_pmos[ijs])
+let jsum = jsum + abs(@n.xcasc.xfeedoff.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xfeedoff.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xdref.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xdref.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xdsen.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xdsen.nsg13_hv_pmos[ijs]) + abs(@d.xcasc.xisoip.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoip.xdpwdnw.dinneredge[id])
+let jsum = jsum + abs(@d.xcasc.xisoin.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoin.xdpwdnw.dinneredge[id]) + abs(@d.xcasc.xisoqp.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqp.xdpwdnw.dinneredge[id])
+let jsum = jsum + abs(@d.xcasc.xisoqn.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqn.xdpwdnw.dinneredge[id])
+let junction_current_ua = 1e6 * vecmax(jsum)
+let jcharge = integ(jsum)
+let junction_charge_fc = 1e15 * jcharge[length(jcharge) - 1]
+print junction_current_ua junction_charge_fc
 .endc
 .end

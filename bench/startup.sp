@@ -40,9 +40,9 @@ xload 0 vcasc 0 0 sg13_hv_nmos w=4000u l=0.45u ng=400
 .control
 set num_threads=1
 define jmax(a, b) (a + b + abs(a - b)) / 2
-save vcasc vcm vddhv vivcm#branch vicasc#branch xcasc.pwip xcasc.pwin xcasc.pwqp xcasc.pwqn xcasc.nwt xcasc.nip xcasc.nin xcasc.nqp xcasc.nqn xcasc.nwprep xcasc.prep xcasc.bd xcasc.sd xcasc.g xcasc.vpump
 set worst = 0
 set worst_junction = -1
+set worst_current = 0
 
 foreach case 1 2 3 4 5
   if $case = 1
@@ -88,6 +88,23 @@ foreach case 1 2 3 4 5
     set run = ( 0.1n 29.701u 0 5n )
   end
   reset
+
+  * every case saves its vectors after its reset, with the junction
+  * currents of the pump's MOS devices and isolated p-wells
+  save vcasc vcm vddhv vivcm#branch vicasc#branch xcasc.pwip xcasc.pwin xcasc.pwqp xcasc.pwqn xcasc.nwt xcasc.nip xcasc.nin xcasc.nqp xcasc.nqn xcasc.nwprep xcasc.prep xcasc.bd xcasc.sd xcasc.g xcasc.vpump
+  save @n.xcasc.xnip.nsg13_lv_nmos[ijd] @n.xcasc.xnip.nsg13_lv_nmos[ijs] @n.xcasc.xnin.nsg13_lv_nmos[ijd] @n.xcasc.xnin.nsg13_lv_nmos[ijs] @n.xcasc.xnqp.nsg13_lv_nmos[ijd]
+  save @n.xcasc.xnqp.nsg13_lv_nmos[ijs] @n.xcasc.xnqn.nsg13_lv_nmos[ijd] @n.xcasc.xnqn.nsg13_lv_nmos[ijs] @n.xcasc.xsnip1.nsg13_lv_nmos[ijd] @n.xcasc.xsnip1.nsg13_lv_nmos[ijs]
+  save @n.xcasc.xsnip2.nsg13_lv_nmos[ijd] @n.xcasc.xsnip2.nsg13_lv_nmos[ijs] @n.xcasc.xsnin1.nsg13_lv_nmos[ijd] @n.xcasc.xsnin1.nsg13_lv_nmos[ijs] @n.xcasc.xsnin2.nsg13_lv_nmos[ijd]
+  save @n.xcasc.xsnin2.nsg13_lv_nmos[ijs] @n.xcasc.xsnqp1.nsg13_lv_nmos[ijd] @n.xcasc.xsnqp1.nsg13_lv_nmos[ijs] @n.xcasc.xsnqp2.nsg13_lv_nmos[ijd] @n.xcasc.xsnqp2.nsg13_lv_nmos[ijs]
+  save @n.xcasc.xsnqn1.nsg13_lv_nmos[ijd] @n.xcasc.xsnqn1.nsg13_lv_nmos[ijs] @n.xcasc.xsnqn2.nsg13_lv_nmos[ijd] @n.xcasc.xsnqn2.nsg13_lv_nmos[ijs] @n.xcasc.xpip.nsg13_lv_pmos[ijd]
+  save @n.xcasc.xpip.nsg13_lv_pmos[ijs] @n.xcasc.xpin.nsg13_lv_pmos[ijd] @n.xcasc.xpin.nsg13_lv_pmos[ijs] @n.xcasc.xpqp.nsg13_lv_pmos[ijd] @n.xcasc.xpqp.nsg13_lv_pmos[ijs]
+  save @n.xcasc.xpqn.nsg13_lv_pmos[ijd] @n.xcasc.xpqn.nsg13_lv_pmos[ijs] @n.xcasc.xsnwip.nsg13_lv_pmos[ijd] @n.xcasc.xsnwip.nsg13_lv_pmos[ijs] @n.xcasc.xsnwin.nsg13_lv_pmos[ijd]
+  save @n.xcasc.xsnwin.nsg13_lv_pmos[ijs] @n.xcasc.xsnwqp.nsg13_lv_pmos[ijd] @n.xcasc.xsnwqp.nsg13_lv_pmos[ijs] @n.xcasc.xsnwqn.nsg13_lv_pmos[ijd] @n.xcasc.xsnwqn.nsg13_lv_pmos[ijs]
+  save @n.xcasc.xsnwv.nsg13_hv_pmos[ijd] @n.xcasc.xsnwv.nsg13_hv_pmos[ijs] @n.xcasc.xprep.nsg13_hv_pmos[ijd] @n.xcasc.xprep.nsg13_hv_pmos[ijs] @n.xcasc.xsprep1.nsg13_hv_pmos[ijd]
+  save @n.xcasc.xsprep1.nsg13_hv_pmos[ijs] @n.xcasc.xsprep2.nsg13_hv_pmos[ijd] @n.xcasc.xsprep2.nsg13_hv_pmos[ijs] @n.xcasc.xboost.nsg13_hv_pmos[ijd] @n.xcasc.xboost.nsg13_hv_pmos[ijs]
+  save @n.xcasc.xsd.nsg13_hv_pmos[ijd] @n.xcasc.xsd.nsg13_hv_pmos[ijs] @n.xcasc.xsm.nsg13_hv_pmos[ijd] @n.xcasc.xsm.nsg13_hv_pmos[ijs] @n.xcasc.xbd.nsg13_hv_pmos[ijd] @n.xcasc.xbd.nsg13_hv_pmos[ijs]
+  save @n.xcasc.xfeedoff.nsg13_hv_pmos[ijd] @n.xcasc.xfeedoff.nsg13_hv_pmos[ijs] @n.xcasc.xdref.nsg13_hv_pmos[ijd] @n.xcasc.xdref.nsg13_hv_pmos[ijs] @n.xcasc.xdsen.nsg13_hv_pmos[ijd] @n.xcasc.xdsen.nsg13_hv_pmos[ijs] @d.xcasc.xisoip.xdpwdnw.dinner[id] @d.xcasc.xisoip.xdpwdnw.dinneredge[id] @d.xcasc.xisoin.xdpwdnw.dinner[id]
+  save @d.xcasc.xisoin.xdpwdnw.dinneredge[id] @d.xcasc.xisoqp.xdpwdnw.dinner[id] @d.xcasc.xisoqp.xdpwdnw.dinneredge[id] @d.xcasc.xisoqn.xdpwdnw.dinner[id] @d.xcasc.xisoqn.xdpwdnw.dinneredge[id]
   tran $run
 
   * bias: first sample after which ivcm and icasc stay within 2 % of their
@@ -147,6 +164,39 @@ foreach case 1 2 3 4 5
   let worst_junction = jmax(worst_junction, junction_case)
   set worst_junction = "$&worst_junction"
 
+  * current through those junctions, forward and reverse, at its peak and
+  * as charge over the case
+  let jsum = 0 * time
+  let jsum = jsum + abs(@n.xcasc.xnip.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnip.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xnin.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnin.nsg13_lv_nmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xnqp.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnqp.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xnqn.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xnqn.nsg13_lv_nmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnip1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnip1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnip2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnip2.nsg13_lv_nmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnin1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnin1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnin2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnin2.nsg13_lv_nmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnqp1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqp1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnqp2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqp2.nsg13_lv_nmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnqn1.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqn1.nsg13_lv_nmos[ijs]) + abs(@n.xcasc.xsnqn2.nsg13_lv_nmos[ijd]) + abs(@n.xcasc.xsnqn2.nsg13_lv_nmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xpip.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpip.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xpin.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpin.nsg13_lv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xpqp.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpqp.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xpqn.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xpqn.nsg13_lv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnwip.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwip.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xsnwin.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwin.nsg13_lv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnwqp.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwqp.nsg13_lv_pmos[ijs]) + abs(@n.xcasc.xsnwqn.nsg13_lv_pmos[ijd]) + abs(@n.xcasc.xsnwqn.nsg13_lv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsnwv.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsnwv.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xprep.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xprep.nsg13_hv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsprep1.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsprep1.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xsprep2.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsprep2.nsg13_hv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xboost.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xboost.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xsd.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsd.nsg13_hv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xsm.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xsm.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xbd.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xbd.nsg13_hv_pmos[ijs])
+  let jsum = jsum + abs(@n.xcasc.xfeedoff.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xfeedoff.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xdref.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xdref.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xdsen.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xdsen.nsg13_hv_pmos[ijs]) + abs(@d.xcasc.xisoip.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoip.xdpwdnw.dinneredge[id])
+  let jsum = jsum + abs(@d.xcasc.xisoin.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoin.xdpwdnw.dinneredge[id]) + abs(@d.xcasc.xisoqp.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqp.xdpwdnw.dinneredge[id])
+  let jsum = jsum + abs(@d.xcasc.xisoqn.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqn.xdpwdnw.dinneredge[id])
+  * a device vector that was not saved over the run has length 1
+  if length(@n.xcasc.xnip.nsg13_lv_nmos[ijd]) lt length(time)
+    echo "junction_current_{$name}_ua = nan"
+  end
+  let current_case = 1e6 * vecmax(jsum)
+  let jcharge = integ(jsum)
+  let charge_case = 1e15 * jcharge[length(jcharge) - 1]
+  echo "junction_current_{$name}_ua = $&current_case"
+  echo "junction_charge_{$name}_fc = $&charge_case"
+  let worst_current = $worst_current
+  let worst_current = jmax(worst_current, current_case)
+  set worst_current = "$&worst_current"
+
   * final values after the first case
   if $case = 1
     let ivcm_ua = 1e6 * iv_end
@@ -159,5 +209,6 @@ end
 
 echo "start_ns = $worst"
 echo "junction_v = $worst_junction"
+echo "junction_current_ua = $worst_current"
 .endc
 .end
