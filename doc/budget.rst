@@ -9,7 +9,7 @@ schematic) or from a schematic alone.
 
 Runs named here:
 
-- CI run: `.ci/run` in a clean clone of commit edadebc, which runs
+- CI run: `.ci/run` in a clean clone of commit ed75762, which runs
   `signoff run` on every configuration. tone, gain and noise simulate the
   extracted core; startup and pump are schematics.
 - Records run casc: `signoff sim signoff/records/upconverter.toml casc
@@ -44,37 +44,37 @@ through the output network's transimpedance at its own frequency.
      - fast
    * - White device noise (white_dbc_hz)
      - -157.6
-     - -161.41
-     - -162.11
-     - -160.47
+     - -161.19
+     - -161.93
+     - -160.26
    * - Source and input network, folded (source_dbc_hz)
      - -160
-     - -160.66
-     - -161.45
-     - -159.65
+     - -160.44
+     - -161.26
+     - -159.44
    * - LO chains, as edge jitter (lo_chain_dbc_hz)
      - -160
      - -165.27
-     - -168.87
-     - -164.85
+     - -168.85
+     - -164.91
    * - Total (rx_dbc_hz), limit -148, stretch -155
      - -154.3
-     - -157.26
-     - -158.35
-     - -156.37
+     - -157.08
+     - -158.19
+     - -156.19
    * - 50 ohm load, printed apart (load_dbc_hz)
      -
-     - -169.72
-     - -170.69
-     - -168.54
+     - -169.25
+     - -170.22
+     - -168.09
    * - Carrier of the estimate, outputs at AC ground (carrier_dbm)
      -
-     - -1.51
-     - -2.29
-     - -1.33
+     - -1.32
+     - -1.80
+     - -1.43
 
 The plan's white term is its transconductors (-158.5) and cascodes (-165)
-together. The fast corner is the worst, at 8.4 dB inside the limit and 1.4 dB
+together. The fast corner is the worst, at 8.2 dB inside the limit and 1.2 dB
 inside the stretch target. The source term is the largest single term at
 every corner, because its noise near 80 MHz folds onto the receive offset
 with the square wave's full first coefficient.
@@ -85,7 +85,7 @@ white term holds the transconductors, cascodes, degeneration and switches
 together, and the noise bench's breakdown (noise_terms.txt in its run
 folder) lists them by device group.
 
-.. list-table:: White device noise by device kind, dBc/Hz (CI run, noise_terms.txt summed by kind)
+.. list-table:: White device noise by device kind, dBc/Hz (CI run of edadebc, before the balun's retune, noise_terms.txt summed by kind)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -133,9 +133,9 @@ seg_enable, and it is computed here, not simulated apart.
      - fast
    * - vdd, whole circuit (tone, CI run, extracted core)
      -
-     - 31.00
-     - 23.16
-     - 40.11
+     - 31.03
+     - 23.20
+     - 40.14
    * - vdd, four LO chains (4 x lo power_mw, lo run)
      - 20 to 25
      - 28.84
@@ -163,9 +163,9 @@ seg_enable, and it is computed here, not simulated apart.
      - 40.74
    * - Both rails, whole circuit (tone supply_mw, limit 80 at tt)
      - about 66
-     - 66.98
-     - 52.45
-     - 81.11
+     - 67.02
+     - 52.49
+     - 81.14
 
 The output stage runs about 20 % above the plan's 30 mW on vddhv at tt,
 because the revision after the first whole-circuit run raised the
@@ -175,8 +175,9 @@ cascode gate block 2.2 mW against about 1 mW (casc_power in the pending
 list). The whole circuit meets the specification's 80 mW at tt with 13 mW to
 spare. The fast corner reads 81.1 mW, which no row limits.
 
-bias_core, vcm_ref and seg_enable have no bench that reads their power
-alone. The vdd rail less the LO chains and the cascode gate block leaves
+bias_core, vcm_ref, seg_enable and lo_detect have no bench that reads their
+power alone. lo_detect's leaks take about 8 uA from vdd, and the tone bench
+holds its nodes, so tone_rest, which runs it free, reads 67.05 mW at tt. The vdd rail less the LO chains and the cascode gate block leaves
 0.1 mW at tt and less than nothing at slow, so the block benches' stand-in
 loads differ from the whole circuit by about 1 mW, and those small blocks are
 not resolved by this budget.

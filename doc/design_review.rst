@@ -855,7 +855,9 @@ At slow the output stays near -44 dBm for the first five periods, while the
 pump lifts vpump to its release level and the cascodes are still off. The
 figures settle a little before the pump bench's pump_ns (224, 534 and 148 ns,
 within 10 mV of vcasc), and the last period agrees with the CI run's tone
-(TONE_COMPARE).
+of ed75762 within 0.004 dB in output power, 0.02 dB in counter-IM and
+0.05 mW in supply power, the last because the tone bench holds the
+detector's nodes.
 
 Model and planted faults
 ------------------------
@@ -885,44 +887,47 @@ The table gives what each read with and without the fault.
    * - segment2_enable_g1
      - segment 2's enable gate takes g1 in place of g2
      - step_2_4 reads 0 dB at tt, slow and fast, and so does the model's
-       step from 2 to 4 units (faults check with `--only faults` at commit
-       fbee724)
-     - step_2_4 6.030, 6.009, 6.046 dB; model 6.037, 6.017, 6.051 dB
-       (CI run of edadebc)
+       step from 2 to 4 units (faults check, CI run of ed75762)
+     - step_2_4 6.051, 6.028, 6.063 dB; model 6.032, 6.010, 6.049 dB
+       (CI run of ed75762)
    * - segment2_one_unit
      - segment 2 entered at one unit (k = 1) in the schematic, and the
        layout's slot list typed to match, so LVS matches the two
      - `make model-steps`: the model's steps read 6.027, 3.526 and
        7.472 dB and its range 17.02 dB at tt, the last three out of their
-       bounds (a copy with the patch applied and `make extract` run, the
-       sources of commit 6a0499c; mixer_path passed DRC and LVS there)
-     - step_2_4 6.030 dB, model_step_2_4_db 6.037 dB at tt (CI run of
-       edadebc, whose faults check read 3.518 dB with the fault)
+       bounds (faults check of the CI run of ed75762, which builds the copy
+       with `make extract`; on a copy of commit 6a0499c's sources mixer_path
+       passed DRC and LVS with the patch)
+     - model steps 6.022, 6.032 and 6.076 dB and range 18.13 dB at tt
+       (`make model-steps`, commit 6a0499c); step_2_4 6.051 dB in the CI
+       run of ed75762
    * - startup_injector_on_p
      - the start-up injector drives the PMOS mirror gate
      - start_ns reads 19700 ns at tt and 29700 ns at slow and fast, the
        whole case, because the core never starts (faults check at commit
        fbee724)
-     - start_ns 64.5 ns at tt (CI run of edadebc, whose faults check read
+     - start_ns 64.5 ns at tt (CI run of ed75762, whose faults check read
        19700 to 29700 ns with the fault)
    * - pump_clock_on_run
      - the pump clock gates take run where they take stop
      - pump_ns reads 1e6 ns at tt, slow and fast, because vpump never
-       rises above vddhv (faults check, CI run of edadebc)
-     - pump_ns 224, 534 and 148 ns (CI run of edadebc)
+       rises above vddhv (faults check, CI run of ed75762)
+     - pump_ns 224, 534 and 148 ns (CI run of ed75762)
    * - layout_slot_segment (signoff/mixer_path.toml)
      - the row's last slot given to segment 2 in place of segment 4
      - LVS reports segment 2 at 160 um of transconductor width against 128
      - LVS match
 
 Without a fault, the model's output power agrees with the transistors within
-0.034, 0.045 and 0.025 dB at tt, slow and fast (model_error_db, the worst of
-the four settings, CI run of edadebc), and its range reads 18.12, 18.05 and
-18.20 dB against 18.08, 17.99 and 18.17 dB on the transistors. At the
-release run of 9ce36af, before the cascode metal changed, it followed the
-transistors' error on the extracted path as closely (19.18, 19.00 and
-19.28 dB against 19.09, 18.89 and 19.22 dB), because its output network
-comes from runs with the LO switching into the balun at each setting.
+0.090, 0.129 and 0.060 dB at tt, slow and fast (model_error_db, the worst of
+the four settings, CI run of ed75762), and its range reads 18.13, 18.02 and
+18.21 dB against 18.18, 18.08 and 18.26 dB on the transistors. Its output
+network now comes from the balun alone and from the IP's output admittance
+at each setting, with no run of the IP into the balun. Until commit 6a0499c
+it scaled a frozen network by runs of the whole IP switching into the balun,
+the result that it is compared with, and read within 0.034 dB at tt (CI run
+of edadebc), a figure that measured nothing (doc/failures.rst, "Model that
+copied the transistors' output level").
 
 Crossed corners
 ---------------

@@ -19,23 +19,23 @@ This is the transmit up-converter of a CDMA PCS handset transceiver, designed at
 
 ## Results
 
-The CI run, `.ci/run` in a clean clone of commit edadebc, gives these figures and ends with SIGNOFF PASS for both configurations. The whole-circuit benches run on the extracted core (mixer_path extracted, the other five blocks schematic): both paths simulate the project's extraction of mixer_path. The start-up and pump benches are schematics of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
+The CI run, `.ci/run` in a clean clone of commit ed75762, gives these figures and ends with SIGNOFF PASS for both configurations. The whole-circuit benches run on the extracted core (mixer_path extracted, the other five blocks schematic): both paths simulate the project's extraction of mixer_path. The start-up and pump benches are schematics of the bias blocks. Image and LO leakage are the worst of 20 fixed mismatch seeds at tt, and noise is an estimate from .noise.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Output power at 8 units, full scale (dBm) | at least -6 | -1.56 | -2.36 | -1.34 | extracted core, CI run |
-| Noise at LO + 80 MHz (dBc/Hz, estimate) | at most -148 (stretch -155) | -157.3 | -158.4 | -156.4 | extracted core, CI run |
-| Gain step 1 to 2 units (dB) | 6 +- 0.5 | 6.024 | 6.041 | 6.023 | extracted core, CI run |
-| Gain step 2 to 4 units (dB) | 6 +- 0.5 | 6.030 | 6.009 | 6.046 | extracted core, CI run |
-| Gain step 4 to 8 units (dB) | 6 +- 0.5 | 6.026 | 5.945 | 6.100 | extracted core, CI run |
-| Gain range 1 to 8 units (dB) | 18 +- 0.5 | 18.08 | 17.99 | 18.17 | extracted core, CI run |
-| Image, worst of 20 seeds (dBc) | at most -28 (stretch -35) | -38.0 | | | extracted core, CI run |
-| LO leakage, worst of 20 seeds (dBc) | at most -35 | -41.2 | | | extracted core, CI run |
-| Counter-IM at LO - 3 fbb (dBc) | at most -40 | -51.2 | -48.8 | -51.8 | extracted core, CI run |
-| Supply power (mW) | at most 80 at tt | 67.0 | 52.4 | 81.1 | extracted core, CI run |
+| Output power at 8 units, full scale (dBm) | at least -6 | -1.33 | -1.87 | -1.40 | extracted core, CI run |
+| Noise at LO + 80 MHz (dBc/Hz, estimate) | at most -148 (stretch -155) | -157.1 | -158.2 | -156.2 | extracted core, CI run |
+| Gain step 1 to 2 units (dB) | 6 +- 0.5 | 6.032 | 6.048 | 6.029 | extracted core, CI run |
+| Gain step 2 to 4 units (dB) | 6 +- 0.5 | 6.051 | 6.028 | 6.063 | extracted core, CI run |
+| Gain step 4 to 8 units (dB) | 6 +- 0.5 | 6.095 | 6.004 | 6.163 | extracted core, CI run |
+| Gain range 1 to 8 units (dB) | 18 +- 0.5 | 18.18 | 18.08 | 18.26 | extracted core, CI run |
+| Image, worst of 20 seeds (dBc) | at most -28 (stretch -35) | -35.5 | | | extracted core, CI run |
+| LO leakage, worst of 20 seeds (dBc) | at most -35 | -40.0 | | | extracted core, CI run |
+| Counter-IM at LO - 3 fbb (dBc) | at most -40 | -52.4 | -50.7 | -52.3 | extracted core, CI run |
+| Supply power (mW) | at most 80 at tt | 67.0 | 52.5 | 81.1 | extracted core, CI run |
 | Bias start-up (ns) | at most 2000 | 65 | 70 | 67 | schematic, CI run |
 | Cascode-gate pump start from rest (ns) | at most 2000 | 224 | 534 | 148 | schematic, CI run |
-| Model against the transistors, worst setting (dB) | at most 0.5 | 0.034 | 0.045 | 0.025 | model against the extracted core, CI run |
+| Model against the transistors, worst setting (dB) | at most 0.5 | 0.090 | 0.129 | 0.060 | model from block runs against the extracted core, CI run |
 
 The datasheet, doc/datasheet.md, holds every row of the specification at each corner with its margin and source, the plots, the gain settings and the real-number model, and doc/budget.rst sets the noise terms and each block's power beside the plan's budget.
 
@@ -144,7 +144,7 @@ signoff/mixer_path.toml checks the drawn cell with the kit's DRC deck, matches i
 | LVS | 64 devices and 15 ports match |
 | Area | 24164 um2, 178.7 um by 135.2 um |
 | Wiring capacitance | 2436 fF in all |
-| Segment ratio error, extracted | 0.0009 to 0.0015 % over tt, slow and fast (the project's bound 1 %, CI run of edadebc) |
+| Segment ratio error, extracted | 0.0009 to 0.0015 % over tt, slow and fast (the project's bound 1 %, CI run of ed75762) |
 | Planted fault layout_slot_segment | caught by LVS: segment 2 drawn at 160 um of transconductor width against 128 um |
 
 The extracted wiring load on each port is below. The output lines and baseband pins carry several times what the schematic estimated, most of it coupling to vcasc and the cascode sources and between the two lines of a pair, which is why pout and noise are judged on the extracted core. The estimates in circuit/upconverter.sp now stand only for the routes between blocks.
@@ -162,12 +162,14 @@ These are from Magic's extraction of the committed script (`make extract`), 2436
 
 ## Runs and open items
 
-The gain steps now hold on the extracted core: with the cascodes' drain and source metal kept apart, the steps read 5.95 to 6.10 dB and the range 17.99 to 18.17 dB over tt, slow and fast (CI run of edadebc), against 5.88 to 6.07 dB and 17.83 to 18.13 dB on the schematic at commit 825ed7f. The coupling had also lent output at 8 units, so the output reads -1.56, -2.36 and -1.34 dBm at tt, slow and fast, 0.38, 0.01 and 0.81 dB below the release run of 9ce36af, and 3.6 dB above the limit at slow. doc/failures.rst ("Gain steps on the extracted path") records the drawings tried.
+The gain steps hold on the extracted core: with the cascodes' drain and source metal kept apart, the steps read 6.00 to 6.16 dB and the range 18.08 to 18.26 dB over tt, slow and fast (CI run of ed75762), inside the design's own 6 +- 0.25 dB and 18 +- 0.3 dB. On the schematic the same gain bench reads steps of 5.99 to 6.14 dB and a range of 18.15, 18.00 and 18.23 dB at tt, slow and fast, with -1.66, -1.78 and -2.09 dBm at 8 units (`signoff sim signoff/upconverter.toml gain --corner tt,slow,fast --samples 0 --schematic` at commit ed75762), where the balun, tuned for the extracted core, resonates about 110 MHz higher (2142 MHz at 8 units at tt). The balun's primary now resonates at fLO + fbb with the extracted core attached (2031 MHz at 8 units at tt, 1969 MHz before the retune), so the output reads -1.33, -1.87 and -1.40 dBm at tt, slow and fast, 4.1 dB above the limit at slow. doc/failures.rst ("Gain steps on the extracted path", "Balun tuned for the planned output capacitance") records the drawings and the tuning tried.
 
-Other figures of the CI run, per corner (tt, slow, fast), tone bench on the extracted core: margin_gm_mv 115, 129, 122, margin_casc_mv 203, 108, 267, peak modulation index 0.47, 0.46, 0.45, vcasc 1.622, 1.709, 1.569 V, dvcasc_mv 0.05, 0.48, 0.46, the transconductor's worst terminal-to-terminal voltage 1.211, 1.111, 1.319 V, vcm 0.621, 0.718, 0.537 V. signoff run does not run the lo, bias, model and idle benches, because no row uses them, so their figures come from `signoff sim` or `make records`.
+The model takes its output network from the balun alone and from the IP's output admittance at each setting, so no run of the IP into the balun feeds it, and it agrees with the transistors within 0.090, 0.129 and 0.060 dB at tt, slow and fast. The planted fault segment2_one_unit now acts through the schematic and the layout's slot list, and `make model-steps` catches it (faults check of the CI run).
 
-Every device was rated by the kit's own safe operating area: the tone, pump and vddhv collapse decks at fast with .param SWSOA=1 (commit 58bcd61), with each flagged device's terminal voltages read at the saved time points, because the kit also flags Newton iterates. No sg13_lv device sees more than 1.41 V between two terminals (the pump clock gates' edges; the kit's limit is 1.6 V) and no sg13_hv device more than 2.52 V on its gate or channel (3.0 V). The hv model card's 1.6 V from drain or source to bulk is passed by the output cascodes' drains (1.97 V) and the pump's hv devices on vpump (2.52 V); the SG13G2 process specification (sections HV-NMOS and HV-PMOS) gives those junctions at least 12 V of breakdown. The records benches of the pump (`make records`) are listed in doc/design_review.rst with their figures: the restart with vcasc under 1 mV at every corner, the 10 ns vddhv collapse with vcasc under 5 uV and the rail at leakage 100 ns later, and the feed loop's step response.
+Other figures of the CI run, per corner (tt, slow, fast), tone bench on the extracted core: margin_gm_mv 114, 127, 122, margin_casc_mv 192, 89, 271, peak modulation index 0.47, 0.46, 0.45, vcasc 1.622, 1.709, 1.569 V, dvcasc_mv 0.05, 0.48, 0.45, the transconductor's worst terminal-to-terminal voltage 1.211, 1.111, 1.320 V, vcm 0.621, 0.718, 0.537 V. signoff run does not run the lo, bias, model and idle benches, because no row uses them, so their figures come from `signoff sim` or `make records`.
 
-What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's transfer switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d), and a tool row on signoff's labelling of the extracted rows as schematic.
+Every device was rated by the kit's own safe operating area: the tone, pump and vddhv collapse decks at fast with .param SWSOA=1 (commit 58bcd61), with each flagged device's terminal voltages read at the saved time points, because the kit also flags Newton iterates. No sg13_lv device sees more than 1.41 V between two terminals (the pump clock gates' edges; the kit's limit is 1.6 V) and no sg13_hv device more than 2.52 V on its gate or channel (3.0 V). The hv model card's 1.6 V from drain or source to bulk is passed by the output cascodes' drains (1.97 V) and the pump's hv devices on vpump (2.52 V); the SG13G2 process specification (sections HV-NMOS and HV-PMOS) gives those junctions at least 12 V of breakdown. lo_detect came later and was not run with SWSOA=1; its devices are sg13_lv with their gates at most at vdd, and its input inverters see the LO pins as the pump clock's do. The records benches of the pump (`make records`) are listed in doc/design_review.rst with their figures: the restart with vcasc under 1 mV at every corner, the 10 ns vddhv collapse with vcasc under 5 uV and the rail at leakage 100 ns later, the feed loop's step response, the LO stopped in each state and the tone from rest.
 
-The CI run, `.ci/run` with an empty HOME in a clean clone of commit edadebc with ../shared beside it, exited 0 in 28.8 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (230 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 18.6 minutes and its four planted faults 9.2 minutes. A second clean-clone run of commit 552ed2b, which changes only documents, pending rows and comments, read the same figures, passed the same way and took 25.5 minutes on the same machine (spec 18.2 minutes, faults 6.1 minutes). The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
+What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, and the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d). The pump and start-up benches now print the current through the pump's junctions, forward and reverse: at most 1.8 uA and 0.11 fC after a start from rest (pump bench, fast), and up to 213 uA and 0.91 pC in a 10 ns supply ramp case (start-up bench, slow and fast), CI run of ed75762.
+
+The CI run, `.ci/run` with an empty HOME in a clean clone of commit ed75762 with ../shared beside it, exited 0 in 25.2 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (246 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 16.2 minutes and its four planted faults 8.3 minutes. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
