@@ -794,3 +794,46 @@ hold the nodes for the whole run, which measures the mixer as a running LO
 leaves it, because the detector only passes en to the segments. lo_stopped
 keeps the .ic, which solved at all five of its corners, and tone_rest runs
 the detector free from rest.
+
+Well ties to ground, tried on a copy
+------------------------------------
+On the start-up bench's 10 ns ramps the charging switches' p-wells rose to
+about 1.05 V through their 100 kohm ties to vddhv while the flying nodes,
+whose clock drivers had no vdd yet, rested near 0.2 V, so each switch's n+
+forward-biased by 0.85, 0.92 and 0.75 V at tt, slow and fast, with up to 213
+uA through the pump's junctions (CI run of ed75762). A copy of commit
+0a2a385 with the four ties returned to ground in place of vddhv read, from
+`signoff sim` of the start-up and pump benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure, ties to ground
+     - tt
+     - slow
+     - fast
+   * - Start-up, worst forward bias over its cases (V)
+     - 0.43
+     - no result
+     - 0.36
+   * - Start-up, peak junction current (uA)
+     - 0.00002
+     - no result
+     - 0.0003
+   * - Pump from rest, worst forward bias (V)
+     - 0.38
+     - 0.30
+     - 0.48
+   * - Pump from rest, pump_ns
+     - 224
+     - 535
+     - 147
+
+Both benches improve, and the pump's first edge with them (0.65, 0.55 and
+0.66 V with the ties to vddhv), but neither meets the 0.3 V that the design
+keeps at every corner, and at slow the start-up deck lost its time step
+0.47 ms into a 1 ms ramp, at an isolated well's diode. The change is not
+built. It is the third recorded attempt on the supply-ramp case after the
+own well of xprep and the weak ties (doc/design_review.rst, rows 39 and 40).
+

@@ -170,6 +170,6 @@ Other figures of the CI run, per corner (tt, slow, fast), tone bench on the extr
 
 Every device was rated by the kit's own safe operating area: the tone, pump and vddhv collapse decks at fast with .param SWSOA=1 (commit 58bcd61), with each flagged device's terminal voltages read at the saved time points, because the kit also flags Newton iterates. No sg13_lv device sees more than 1.41 V between two terminals (the pump clock gates' edges; the kit's limit is 1.6 V) and no sg13_hv device more than 2.52 V on its gate or channel (3.0 V). The hv model card's 1.6 V from drain or source to bulk is passed by the output cascodes' drains (1.97 V) and the pump's hv devices on vpump (2.52 V); the SG13G2 process specification (sections HV-NMOS and HV-PMOS) gives those junctions at least 12 V of breakdown. lo_detect came later and was not run with SWSOA=1; its devices are sg13_lv with their gates at most at vdd, and its input inverters see the LO pins as the pump clock's do. The records benches of the pump (`make records`) are listed in doc/design_review.rst with their figures: the restart with vcasc under 1 mV at every corner, the 10 ns vddhv collapse with vcasc under 5 uV and the rail at leakage 100 ns later, the feed loop's step response, the LO stopped in each state and the tone from rest.
 
-What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, and the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d). The pump and start-up benches now print the current through the pump's junctions, forward and reverse: at most 1.8 uA and 0.11 fC after a start from rest (pump bench, fast), and up to 213 uA and 0.91 pC in a 10 ns supply ramp case (start-up bench, slow and fast), CI run of ed75762.
+What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, and the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d). The pump and start-up benches now print the current through the pump's junctions, forward and reverse: at most 1.8 uA and 0.11 fC after a start from rest (pump bench, fast), and up to 213 uA and 0.91 pC in a 10 ns supply ramp case (start-up bench, slow and fast), CI run of ed75762. Returning the charging switches' p-well ties from vddhv to ground lowered the ramp case to 0.43 and 0.36 V at tt and fast on a copy, but lost the start-up deck's time step at slow, and is recorded in doc/failures.rst, not built.
 
 The CI run, `.ci/run` with an empty HOME in a clean clone of commit ed75762 with ../shared beside it, exited 0 in 25.2 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (246 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 16.2 minutes and its four planted faults 8.3 minutes. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
