@@ -16,17 +16,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq {}} {
-        fail "$name is not set"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+bench_environment lo_stopped
 
 # pin levels after the stop: loip loin loqp loqn. A running LO stops in the
 # state it has at t = 0, loip and loqn high (frozen).

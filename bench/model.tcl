@@ -9,18 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq {}} {
-        fail "$name is not set"
-    }
-}
-set folder $env(SIGNOFF_DIR)
 set model_binary [file join $root build model upconverter_tb]
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $model_binary] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+bench_environment model [list $model_binary]
 
 cd $folder
 if {[catch run_blocks message]} {

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl noise.tcl]
+source [file join $root tcl params.tcl]
 
 # design under test
 # Adapting the bench to a new top level means editing this dict only.
@@ -114,9 +115,7 @@ proc copy_lines {copy args} {
     lappend lines "$instance [dict get $design subckt]"
 
     # LO detector nodes held at vdd, as a running LO keeps them
-    foreach net [dict get $design detector] {
-        lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
-    }
+    lappend lines {*}[params::detector_lines [dict get $design detector] $copy hold]
 
     # outputs
     if {[dict get $options -output] eq "probe"} {

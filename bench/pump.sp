@@ -149,6 +149,11 @@ let jsum = jsum + abs(@d.xcasc.xisoqn.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqn.
 let junction_current_ua = 1e6 * vecmax(jsum)
 let jcharge = integ(jsum)
 let junction_charge_fc = 1e15 * jcharge[length(jcharge) - 1]
-print junction_current_ua junction_charge_fc
+if length(@n.xcasc.xnip.nsg13_lv_nmos[ijd]) lt length(time)
+  echo "junction_current_ua = nan"
+  echo "junction_charge_fc = nan"
+else
+  print junction_current_ua junction_charge_fc
+end
 .endc
 .end

@@ -184,15 +184,18 @@ foreach case 1 2 3 4 5
   let jsum = jsum + abs(@n.xcasc.xfeedoff.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xfeedoff.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xdref.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xdref.nsg13_hv_pmos[ijs]) + abs(@n.xcasc.xdsen.nsg13_hv_pmos[ijd]) + abs(@n.xcasc.xdsen.nsg13_hv_pmos[ijs]) + abs(@d.xcasc.xisoip.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoip.xdpwdnw.dinneredge[id])
   let jsum = jsum + abs(@d.xcasc.xisoin.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoin.xdpwdnw.dinneredge[id]) + abs(@d.xcasc.xisoqp.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqp.xdpwdnw.dinneredge[id])
   let jsum = jsum + abs(@d.xcasc.xisoqn.xdpwdnw.dinner[id]) + abs(@d.xcasc.xisoqn.xdpwdnw.dinneredge[id])
-  * a device vector that was not saved over the run has length 1
-  if length(@n.xcasc.xnip.nsg13_lv_nmos[ijd]) lt length(time)
-    echo "junction_current_{$name}_ua = nan"
-  end
+  * a device vector that was not saved over the run has length 1, and then
+  * the case prints nan in place of its current
   let current_case = 1e6 * vecmax(jsum)
   let jcharge = integ(jsum)
   let charge_case = 1e15 * jcharge[length(jcharge) - 1]
-  echo "junction_current_{$name}_ua = $&current_case"
-  echo "junction_charge_{$name}_fc = $&charge_case"
+  if length(@n.xcasc.xnip.nsg13_lv_nmos[ijd]) lt length(time)
+    echo "junction_current_{$name}_ua = nan"
+    echo "junction_charge_{$name}_fc = nan"
+  else
+    echo "junction_current_{$name}_ua = $&current_case"
+    echo "junction_charge_{$name}_fc = $&charge_case"
+  end
   let worst_current = $worst_current
   let worst_current = jmax(worst_current, current_case)
   set worst_current = "$&worst_current"

@@ -18,17 +18,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq {}} {
-        fail "$name is not set"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+bench_environment tone_rest
 
 set periods 24
 set handle [open [file join $root bench tone.sp]]

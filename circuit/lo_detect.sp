@@ -1,18 +1,18 @@
 * LO activity detector: en passes to the segments only while every LO pin toggles
 
 * One node a pin for each level: a charger lifts it while the pin sits at
-* that level, and a leak of about 1 uA drains it, so both nodes of a pin stay
-* high only while the pin keeps toggling. A pin held at any level, or near
-* vdd/2, drops a node under the NAND's trip point in 6 to 18 ns (ff -30 C to
-* ss 85 C), which is at least 20 LO periods.
+* that level, and a leak of about 2 uA drains it, so both nodes of a pin stay
+* high only while the pin keeps toggling. A pin held at any level takes en
+* from the segments 5.7 to 17.8 ns later (ff -30 C to ss 85 C), at least 11
+* LO periods.
 .subckt lo_pin_watch vdd gnd lo high low
-xin lob lo gnd gnd sg13_lv_nmos w=0.5u l=0.13u       ; about 2 fF on the LO pin, as the pump clock's input
+xin lob lo gnd gnd sg13_lv_nmos w=0.5u l=0.13u       ; the pump clock's input inverter, so every pin sees the same
 xip lob lo vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin2 lobb lob gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xip2 lobb lob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xch high lob vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; recharges its node within a half period
 xcl low lobb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xlh high vdd gnd gnd sg13_lv_nmos w=0.15u l=10u     ; leak, needs no bias
+xlh high vdd gnd gnd sg13_lv_nmos w=0.15u l=10u     ; leak, needs no bias, 1.8 to 2.1 uA at 0.6 V over the corners
 xll low vdd gnd gnd sg13_lv_nmos w=0.15u l=10u
 xkh high gnd cap_cmim w=4.6u l=4.6u                  ; 32 fF, sets the hold time with the leak
 xkl low gnd cap_cmim w=4.6u l=4.6u

@@ -176,7 +176,8 @@ list). The whole circuit meets the specification's 80 mW at tt with 13 mW to
 spare. The fast corner reads 81.1 mW, which no row limits.
 
 bias_core, vcm_ref, seg_enable and lo_detect have no bench that reads their
-power alone. lo_detect's leaks take about 8 uA from vdd, and the tone bench
+power alone. lo_detect's eight leaks take about 16 uA from vdd while the LO
+runs (about 2 uA each, the leak device alone at its DC operating point), and the tone bench
 holds its nodes, so tone_rest, which runs it free, reads 67.05 mW at tt. The vdd rail less the LO chains and the cascode gate block leaves
 0.1 mW at tt and less than nothing at slow, so the block benches' stand-in
 loads differ from the whole circuit by about 1 mW, and those small blocks are

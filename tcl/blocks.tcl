@@ -24,6 +24,25 @@ set offset 0.1
 set sweep_top 0.15
 set sweep_step 0.005
 
+# A command bench's start: signoff's variables set and its files readable,
+# or the bench stops with its name and prints no figure. Sets folder.
+proc bench_environment {bench {paths {}}} {
+    global env folder
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq {}} {
+            puts stderr "$bench: $name is not set"
+            exit 1
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {*}$paths] {
+        if {![file readable $path]} {
+            puts stderr "$bench: cannot read $path"
+            exit 1
+        }
+    }
+}
+
 # Every deck runs as an ngspice process of its own, one thread each.
 proc launch {name text} {
     global folder

@@ -102,13 +102,8 @@ proc params::copy_lines {design copy args} {
     # with an .ic, which left the operating point unsolved at fast in some
     # block runs.
     if {[dict exists $design detector]} {
-        foreach net [dict get $design detector] {
-            if {$lo eq "run" && [dict get $options -detector] eq "start"} {
-                lappend lines ".ic v(x$copy.$net)={vdd}"
-            } else {
-                lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
-            }
-        }
+        set mode [expr {$lo eq "run" && [dict get $options -detector] eq "start" ? "start" : "hold"}]
+        lappend lines {*}[detector_lines [dict get $design detector] $copy $mode]
     }
     foreach {net value} [dict get $options -held] {
         lappend lines "vheld_[string map {. _} $net]_$copy x$copy.$net 0 dc $value"
@@ -140,6 +135,20 @@ proc params::copy_lines {design copy args} {
         }
         default {
             error "no output '[dict get $options -output]'"
+        }
+    }
+    return $lines
+}
+
+# The LO detector's nodes of a copy at vdd: held by DC sources, or started
+# there with an .ic
+proc params::detector_lines {nets copy mode} {
+    set lines {}
+    foreach net $nets {
+        if {$mode eq "start"} {
+            lappend lines ".ic v(x$copy.$net)={vdd}"
+        } else {
+            lappend lines "vhold_[string map {. _} $net]_$copy x$copy.$net 0 dc {vdd}"
         }
     }
     return $lines

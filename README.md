@@ -45,7 +45,7 @@ Each path (I and Q) is a double-balanced switched-transconductance mixer. A unit
 
 Each path is split into segments of 1, 1, 2 and 4 units, each drawn as one set of devices at k times the unit width so that every segment takes its own mismatch draw. Segment 0 is on with en, and g1, g2 and g4 add the others, which gives gain steps of 6 dB over 18 dB. A disabled segment's LO gate holds its drive line low, which leaves both of its switched nodes high, and LO pins held low do the same for every segment.
 
-A pair conducts while its LO pin is high, so an LO stopped with both pins of a phase high would turn both pairs of every unit on, about twice the running current from vddhv. lo_detect therefore watches each LO pin through a small inverter and passes en to seg_enable only while every pin toggles. Each pin has a node for each level, lifted by a charger while the pin sits at that level and drained by a leak of about 1 uA, and all eight must stay high. A pin held at any level takes en from the segments 5.7 to 17.8 ns after the stop over tt, slow, fast and two crossings, and 90 to 100 ns after the stop the IP draws 0.003 to 0.064 mA from vddhv and at most 2 % of its running current from either rail (records bench lo_stopped, extracted core, commit 9dd0ac6). The pump and vcasc are left alone, so a restarted LO needs only its first edges (under 2 ns in the review's sketch of the detector) and the feed's recovery of the cascodes' charge, or after a stop of more than about a microsecond a pump start from rest.
+A pair conducts while its LO pin is high, so an LO stopped with both pins of a phase high would turn both pairs of every unit on, about twice the running current from vddhv. lo_detect therefore watches each LO pin through a small inverter and passes en to seg_enable only while every pin toggles. Each pin has a node for each level, lifted by a charger while the pin sits at that level and drained by a leak of about 2 uA (1.8 to 2.1 uA at 0.6 V over tt, slow and fast, the leak device alone at its DC operating point), and all eight must stay high. A pin held at any level takes en from the segments 5.7 to 17.8 ns after the stop over tt, slow, fast and two crossings, and 90 to 100 ns after the stop the IP draws 0.003 to 0.064 mA from vddhv and at most 2 % of its running current from either rail (records bench lo_stopped, extracted core, commit 9dd0ac6). The pump and vcasc are left alone, so a restarted LO needs only its first edges (under 2 ns in the review's sketch of the detector) and the feed's recovery of the cascodes' charge, or after a stop of more than about a microsecond a pump start from rest.
 
 The transconductor current is set by the gate common mode. vcm_ref outputs the gate voltage of a 1/64 replica of one transconductor position, and the baseband filter's common-mode loop holds its outputs there. The replica's current must follow the transconductor's signal current, v / (R + 1/gm) with R of rppd, or the modulation index moves with the corner and counter-IM with its square. A beta multiplier's 1/(mu R^2) does not: it gave a DC index of 0.53 at tt and 0.70 at slow. bias_core therefore feeds the replica from a near-threshold Vgs over rppd (two stacked diodes in moderate inversion and a follower), which falls with temperature and rises at the slow process as R + 1/gm does. The beta multiplier only feeds that stack and starts the core. Bench bias reads a DC index of 0.40 to 0.45 over every corner and crossing, at 6.85 mA a transconductor position at tt.
 
