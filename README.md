@@ -172,4 +172,4 @@ Every device was rated by the kit's own safe operating area: the tone, pump and 
 
 What stays open is the project's own rows in signoff/pending, which no check of signoff judges: the cascode gate block's power (2.2 mW at tt against about 1 mW planned) and ripple, the forward bias of the pump's switches on the first edge after a start (0.55 to 0.73 V against the 0.3 V that the design keeps, under 0.25 V after the first LO period) and on supply ramps and a vddhv collapse, and the cascode margin and LV stress at two crossings (16.8 and -23.3 mV of margin, 1.330 V, tone runs at commit 0bee04d). The pump and start-up benches now print the current through the pump's junctions, forward and reverse: at most 1.8 uA and 0.11 fC after a start from rest (pump bench, fast), and up to 213 uA and 0.91 pC in a 10 ns supply ramp case (start-up bench, slow and fast), CI run of ed75762. Returning the charging switches' p-well ties from vddhv to ground lowered the ramp case to 0.43 and 0.36 V at tt and fast on a copy, but lost the start-up deck's time step at slow, and is recorded in doc/failures.rst, not built.
 
-The CI run, `.ci/run` with an empty HOME in a clean clone of commit ed75762 with ../shared beside it, exited 0 in 25.2 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (246 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 16.2 minutes and its four planted faults 8.3 minutes. A second clean-clone run of commit 459b2c9, which only merges the command benches' environment checks, adds a guard to the junction-current prints and corrects comments and documents, wrote the same values.csv line for line, passed the same way and took 28.4 minutes on the same machine, with other simulations sharing it for its first minutes. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
+The CI run, `.ci/run` with an empty HOME in a clean clone of commit ed75762 with ../shared beside it, exited 0 in 25.2 minutes on an 8-core AMD EPYC machine. It ran the Tcl tests (246 passed), built the model and the layout, printed the coupling (2.52 fF a unit at worst) and signoff/pending, and ended with SIGNOFF PASS for signoff/mixer_path.toml and for signoff/upconverter.toml, whose spec check took 16.2 minutes and its four planted faults 8.3 minutes. A second clean-clone run of commit 459b2c9, which only merges the command benches' environment checks, adds a guard to the junction-current prints and corrects comments and documents, wrote the same values.csv line for line, passed the same way and took 28.4 minutes on the same machine. The specification aims at 30 minutes; doc/failures.rst ("CI longer than its aim") records the changes that brought it down from 65.7 minutes.
