@@ -70,7 +70,7 @@ When the pump is not pumping, an sg13_hv PMOS (xprep) holds vpump at vddhv, so t
 |---|---|---|---|
 | bbip, bbin, bbqp, bbqn | in | vcm +- 0.1 V | I and Q baseband, full scale 0.1 V peak a pin |
 | loip, loin, loqp, loqn | in | 0 to vdd | quadrature LO, 2 GHz, 50 % duty |
-| outp, outn | out | vddhv, with the wanted line's planned swing of 0.35 V peak a pin; the common mode dips at the tone's crest, so each pin goes further below vddhv than that | RF current into the balun primary, DC through its centre tap |
+| outp, outn | out | vddhv, with the wanted line's planned swing of 0.35 V peak a pin; the common mode dips at the baseband's crests, so each pin goes further below vddhv than that | RF current into the balun primary, DC through its centre tap |
 | vcm | out | 0.50 to 0.75 V | common mode for the baseband filter's outputs, 0.62 V at tt |
 | en, g1, g2, g4 | in | vdd logic | master enable and segment enables, static |
 | vdd | supply | 1.08 to 1.32 V | bias, LO chains, pump clocks, transconductors |

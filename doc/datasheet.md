@@ -25,7 +25,7 @@ The up-converter turns I and Q baseband voltages and a quadrature 2 GHz LO into 
 |---|---|---|---|
 | bbip, bbin, bbqp, bbqn | in | vcm +- 0.1 V | I and Q baseband, full scale 0.1 V peak a pin (0.2 V differential) |
 | loip, loin, loqp, loqn | in | 0 to vdd | quadrature LO, 2 GHz, 50 % duty, Q lagging I |
-| outp, outn | out | vddhv, with the wanted line's planned swing of 0.35 V peak a pin; the common mode dips at the tone's crest, so each pin goes further below vddhv than that | RF current into the balun primary, DC through its centre tap |
+| outp, outn | out | vddhv, with the wanted line's planned swing of 0.35 V peak a pin; the common mode dips at the baseband's crests, so each pin goes further below vddhv than that | RF current into the balun primary, DC through its centre tap |
 | vcm | out | 0.50 to 0.75 V | common mode that the baseband filter holds its outputs to |
 | en, g1, g2, g4 | in | vdd logic | master enable and segment enables, static |
 | vdd | supply | 1.08 to 1.32 V | bias, LO chains, pump clocks, transconductors |
